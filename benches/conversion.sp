@@ -1,0 +1,63 @@
+* Stilmon conversion on transistors
+.include $ROOT/spice/stilmon.spice
+.model sequencer d_cosim simulation="$ROOT/build/cosim/stilmon_cosim.so"
+
+* SUPPLIES
+Vdda vdda 0 pwl(0 0 10u {vdd})
+Vlogic vlogic 0 pwl(0 0 10u {vlogic})
+Vsense sense_mid 0 pwl(0 0 10u {vdd/2})
+
+* REFERENCE AND SENSOR
+Iref iref 0 200n
+Rref iref 0 100G
+Isensor sense_mid int {iin}
+Rsensor int sense_mid 100Meg
+Csensor int sense_mid 2p
+
+* CLOCK, RESET AND TRIM
+Vclk clock_source 0 pulse(0 {vlogic} 0 1n 1n 124n 250n)
+Rclk clock_source clock_pin 1k
+Vreset reset_source 0 pwl(0 0 20u 0 20.001u {vlogic})
+Rreset reset_source reset_pin 1k
+Xclock_receiver clock_pin 0 0 vlogic vlogic clock_in sky130_fd_sc_hd__buf_2
+Xreset_receiver reset_pin 0 0 vlogic vlogic reset_in sky130_fd_sc_hd__buf_2
+Rtrim0 trim0 0 1k
+Rtrim1 trim1 0 1k
+Rtrim2 trim2 0 1k
+Rtrim3 trim3 vdda 1k
+
+* SEQUENCER
+adigital_in [dout reset_in clock_in] [d_dout d_reset_n d_clock] to_digital
+.model to_digital adc_bridge in_low=0.5 in_high=0.9 rise_delay=100p fall_delay=100p
+asequencer [d_dout d_reset_n d_clock]
++ [d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++  d_dn d_up d_latch d_az d_cmp_en d_buf_en d_rst] sequencer
+adigital_out [d_rst d_buf_en d_cmp_en d_az d_latch d_up d_dn]
++ [rst_logic buf_en_logic cmp_en_logic az_logic latch_logic up_logic dn_logic] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vlogic} t_rise=200p t_fall=200p
+adigital_code [d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++ [valid code7 code6 code5 code4 code3 code2 code1 code0] to_analog
+
+* CONTROL DRIVERS
+Xrst_driver rst_logic 0 0 vlogic vlogic rst sky130_fd_sc_hd__buf_2
+Xbuf_en_driver buf_en_logic 0 0 vlogic vlogic buf_en sky130_fd_sc_hd__buf_2
+Xcmp_en_driver cmp_en_logic 0 0 vlogic vlogic cmp_en sky130_fd_sc_hd__buf_2
+Xaz_driver az_logic 0 0 vlogic vlogic az sky130_fd_sc_hd__buf_2
+Xlatch_driver latch_logic 0 0 vlogic vlogic latch sky130_fd_sc_hd__buf_2
+Xup_driver up_logic 0 0 vlogic vlogic up sky130_fd_sc_hd__buf_2
+Xdn_driver dn_logic 0 0 vlogic vlogic dn sky130_fd_sc_hd__buf_2
+
+* CONVERTER
+Xdut vdda 0 iref int vrst rst buf_en cmp_en az latch up dn trim0 trim1 trim2 trim3 dout stilmon
+
+.control
+set num_threads=1
+save vdda vdda#branch valid code0 code1 code2 code3 code4 code5 code6 code7 rst vrst
+tran 25n 548u
+let idda = -vdda#branch
+set wr_singlescale
+set wr_vecnames
+wrdata conversion.dat vdda idda valid code0 code1 code2 code3 code4 code5 code6 code7 rst vrst
+rusage totcputime
+.endc
+.end

@@ -1,0 +1,113 @@
+.subckt stilmon_cell VDDA VSSA VBP VBPC VBNC UP DN TRIM0 TRIM1 TRIM2 TRIM3 OUT
+
+* PMOS MATCHED ARRAY
+* Up source and sink feed, two units each, placed ABBA.
+XPU1 au VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 300 um2 per device for sigma, gm/Id 15
+XPU2 au VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPF1 af VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPF2 af VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
+
+* UP STEERING
+* The switches sit between the mirror and two equal cascodes, so the mirror
+* drain stays at VBPC plus one cascode Vsg whichever way the current goes.
+XSUO buo upb au VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small channel charge
+XSUD bud UP au VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCUO OUT VBPC buo VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate against kicks, area against Vds mismatch
+XCUD VSSA VBPC bud VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the output cascode
+
+* SINK FEED
+XSF bf VSSA af VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the up switch, always on
+XCF nd VBPC bf VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as up cascodes
+XCNI nd VBNC bni VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as sink cascodes
+XSNI bni VDDA ani VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the sink switch, always on
+
+* NMOS MATCHED ARRAY
+* Diode and main sink, two series units each, placed ABBA. The diode gate is
+* taken above its cascode, so both devices see the same drain voltage.
+XND1 ani nd ndm VSSA sky130_fd_pr__nfet_01v8 w=3.4 l=14.6 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ 100 um2 per device for sigma, gm/Id 15
+XND2 ndm nd VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.4 l=14.6 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XNS1 an nd nsm VSSA sky130_fd_pr__nfet_01v8 w=3.163 l=14.6 ad=0.917 as=0.917 pd=6.906 ps=6.906 $ 0.92 of the diode current, width set by simulation
+XNS2 nsm nd VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.163 l=14.6 ad=0.917 as=0.917 pd=6.906 ps=6.906
+
+* TRIM SOURCE AND DIVIDER
+* One 15 % source feeds fifteen equal divider units gated from the diode. The
+* divider raises their sources, so each unit carries 1 % of the feed at a
+* width that can be drawn, and the bits keep exact binary ratios.
+XNT1 tn nd nt1 VSSA sky130_fd_pr__nfet_01v8 w=1.2 l=19.1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.15 of the diode current in three series parts, width set by simulation
+XNT2 nt1 nd nt2 VSSA sky130_fd_pr__nfet_01v8 w=1.2 l=19.1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XNT3 nt2 nd VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.2 l=19.1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XDV0 d0 nd tn VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ divider unit, 2 nA, low W/L for Vds margin, area for matching
+XDV1 d1 nd tn VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDV2 d1 nd tn VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDV3 d2 nd tn VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDV4 d2 nd tn VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDV5 d2 nd tn VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDV6 d2 nd tn VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDV7 d3 nd tn VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDV8 d3 nd tn VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDV9 d3 nd tn VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDV10 d3 nd tn VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDV11 d3 nd tn VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDV12 d3 nd tn VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDV13 d3 nd tn VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDV14 d3 nd tn VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* TRIM SELECT
+* A cleared bit sends its units to VDDA through a cascode that holds them
+* near the sink node voltage, so a unit's current does not depend on its bit.
+XTS0 an TRIM0 d0 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+XTS1 an TRIM1 d1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTS2 an TRIM2 d2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTS3 an TRIM3 d3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTD0 et trimb0 d0 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTD1 et trimb1 d1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTD2 et trimb2 d2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTD3 et trimb3 d3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCT VDDA VBNC et VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about a tenth of the sink current density match
+XIT0P trimb0 TRIM0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static inverters, minimum
+XIT0N trimb0 TRIM0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIT1P trimb1 TRIM1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIT1N trimb1 TRIM1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIT2P trimb2 TRIM2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIT2N trimb2 TRIM2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIT3P trimb3 TRIM3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIT3N trimb3 TRIM3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* SINK STEERING
+XSNO bno DN an VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small channel charge
+XSND bnd dnb an VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCNO OUT VBNC bno VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate against kicks, area against Vds mismatch
+XCND VDDA VBNC bnd VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the output cascode
+
+* GATE DRIVERS
+* The pins drive the dump switches, and one inverter on VDDA makes each
+* complement for the output switches.
+XIUP upb UP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, lowest switching charge
+XIUN upb UP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIDP dnb DN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIDN dnb DN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* CASCODE GATE DECOUPLING
+* An output cascode pulled into triode by OUT at a rail kicks its gate line.
+XCDP VBPC VDDA sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF
+XCDN VBNC VSSA sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Cpb_dp VDDA VSSA 40f $ bottom-plate estimate of XCDP
+
+* WIRE ESTIMATES
+Cw_au au VSSA 3f
+Cw_af af VSSA 3f
+Cw_buo buo VSSA 1f
+Cw_bud bud VSSA 1f
+Cw_bf bf VSSA 1f
+Cw_nd nd VSSA 5f
+Cw_bni bni VSSA 1f
+Cw_ani ani VSSA 2f
+Cw_an an VSSA 4f
+Cw_bno bno VSSA 1f
+Cw_bnd bnd VSSA 1f
+Cw_tn tn VSSA 3f
+Cw_et et VSSA 2f
+Cw_upb upb VSSA 2f
+Cw_dnb dnb VSSA 2f
+Cw_out OUT VSSA 3f
+.ends
