@@ -11,7 +11,7 @@ XCR VBP VBPC br VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 
 * NMOS CASCODE GATE
 XMNC VBNC VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ matched unit, 100 nA
-XDN1 VBNC VBNC dn1 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ six in series sets about 0.32 V on the sink mirror
+XDN1 VBNC VBNC dn1 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ six in series sets about 0.29 V on the sink mirror
 XDN2 dn1 VBNC dn2 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDN3 dn2 VBNC dn3 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDN4 dn3 VBNC dn4 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -25,7 +25,7 @@ XSN3 sn2 VBNC sn3 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 
 XSN4 sn3 VBNC sn4 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN5 sn4 VBNC sn5 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN6 sn5 VBNC VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP1 dp1 VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series sets about 0.3 V on the PMOS mirrors
+XDP1 dp1 VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series sets about 0.34 V on the PMOS mirrors
 XDP2 VBPC VBPC dp1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBN
@@ -37,7 +37,7 @@ XDB VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 * MIDRAIL STACK
 * Each device sits in its own well tied to its source, so both see the same
 * bias and the stack splits VDDA evenly.
-XV1 VMID VMID VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 35 nA at typical
+XV1 VMID VMID VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 9 nA at typical, equal halves
 XV2 VSSA VSSA VMID VMID sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Both top plates are on VMID, so the bottom-plate load falls on the rails
 * and the ramp of VDDA divides evenly.

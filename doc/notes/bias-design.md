@@ -28,13 +28,13 @@ bias_dc, schematic, nominal devices.
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | VDDA - VBP (V) | 1.099 | 1.151 | 0.997 |
-| VDDA - VBPC (V) | 1.323 | 1.362 | 1.242 |
-| VBNC (V) | 0.901 | 0.925 | 0.879 |
+| VDDA - VBPC (V) | 1.323 | 1.363 | 1.243 |
+| VBNC (V) | 0.901 | 0.926 | 0.880 |
 | VMID - VDDA/2 (mV) | 0.0 | 0.0 | 0.0 |
 | VBN diode current (nA) | 100.2 | 100.2 | 100.2 |
-| Supply current with IREF (nA) | 508 | 501 | 574 |
-| Settled after the 10 us ramp (us) | 14.9 | 18.7 | 14.3 |
+| Supply current with IREF (nA) | 509 | 501 | 574 |
+| Settled after the 10 us ramp (us) | 16.6 | 21.6 | 15.5 |
 
-The supply current at tt is 200 nA of reference, 200 nA for the two cascode branches, 100 nA for VBN and about 8 nA for VMID. The VMID figure holds only for nominal devices. With mismatch the two 100 um^2 diodes give a spread of well under 1 mV, and no mismatch run of this bench was made. The nwell of the lower VMID diode leaks to the substrate, which the device model does not include, and at 85 C its leakage should stay far below the few nA of stack current.
+The supply current at tt is 200 nA of reference, 200 nA for the two cascode branches, 100 nA for VBN and about 9 nA for VMID. The VMID figure holds only for nominal devices. With mismatch the two 100 um^2 diodes give a spread of well under 1 mV, and no mismatch run of this bench was made. The nwell of the lower VMID diode leaks to the substrate, which the device model does not include, and at 85 C its leakage should stay far below the few nA of stack current.
 
-The crossings ff at 85 C and 1.62 V, ss at 0 C and 1.98 V, ss at 85 C and 1.62 V, and ff at 0 C and 1.98 V were run once with the earlier five-device VBNC stack and 8 um cascodes. VBN stayed at 100.2 nA, VMID at VDDA/2 and the settling between 7.5 and 13.4 us.
+The crossings ff at 85 C and 1.62 V, ss at 0 C and 1.98 V, ss at 85 C and 1.62 V, and ff at 0 C and 1.98 V were run once each. VBN stayed at 100.2 nA, VMID at VDDA/2, the supply current between 505 and 515 nA, and the settling between 13.1 and 23.3 us. The slowest line is VBNC, whose six-device stack charges its own gate area from 100 nA.

@@ -4,10 +4,13 @@
 
 cell_steering holds OUT at 0.1 V and at VDDA - 0.1 V for 64 us with UP and DN alternating, then returns OUT to mid-rail with one path steered to it. The cell is meant to be back within 0.1 % of its currents within one clock (250 ns). It is not.
 
-| Run (tt) | Low hold, then DN | Low hold, then UP | High hold, then UP | High hold, then DN |
+| Run | Low hold, then DN | Low hold, then UP | High hold, then UP | High hold, then DN |
 |---|---|---|---|---|
-| first full run, 8 x 1 um cascodes | 2.67 us | not measured | not measured | not measured |
-| 2 x 0.5 um cascodes, cascode gates decoupled | 2.62 us | 0.59 us | 5.2 us | 6.0 us |
+| tt, first full run, 8 x 1 um cascodes | 2.67 us | not measured | not measured | not measured |
+| tt, 2 x 0.5 um cascodes, cascode gates decoupled | 2.62 us | 0.59 us | 5.20 us | 5.99 us |
+| tt, 4 x 1 um cascodes, larger divider units (present design) | 3.66 us | 0.99 us | 4.99 us | 6.13 us |
+| present design, ss_cold | 3.51 us | 1.01 us | 4.79 us | 5.89 us |
+| present design, ff_hot | 4.10 us | 1.06 us | 5.48 us | 6.77 us |
 
 The steering charge, the output range and the static currents all pass in the same runs.
 
@@ -15,7 +18,7 @@ The steering charge, the output range and the static currents all pass in the sa
 
 With OUT at 0.1 V the sink cannot draw its current through a cascode, so its mirror devices fall into triode. With OUT near VDDA the up source does the same. A matched device in triode takes up to half its gate area (about 1.3 pF for the PMOS pair) as gate-drain capacitance, and the charge it exchanges lands on the mirror gate line. The lines are held only by the diodes that set them, about 3 uS at 200 nA, against several pF of gate, so they settle with a time constant of 1 to 3 us. VBP is shared by the reference, the feed and the up source, which is why the high hold also disturbs the sink afterwards.
 
-The first run also showed a second path. The output cascodes, pulled into triode, kicked VBNC and VBPC by about 20 mV, and those lines are made from 100 nA branches. Smaller output cascodes and 0.5 pF of MIM decoupling on each cascode gate in the cell cut that kick to about 1 mV, which brought the low-hold recovery into UP to 0.59 us.
+The first run also showed a second path. The output cascodes, pulled into triode, kicked VBNC and VBPC by about 20 mV, and those lines are made from 100 nA branches. Smaller output cascodes and 0.5 pF of MIM decoupling on each cascode gate in the cell cut that kick to about 1 mV, which brought the low-hold recovery into UP to 0.59 us. The present 4 um x 1 um cascodes were chosen for their matching, and they and the larger divider units (more gate on the diode node) give back part of that gain.
 
 ## Fix
 

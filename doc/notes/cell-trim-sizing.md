@@ -12,6 +12,6 @@ The first sizing gave a mid-code sink of 193.96 nA against an up current of 200.
 
 ## Fix
 
-- The VBNC stack grew from four to six series devices, which raised the sink mirror drain to about 0.29 V. The divider units were made 0.42 um wide so their common source sits near 0.17 V, leaving about 0.12 V across them.
+- The VBNC stack grew from four to six series devices, which raised the sink mirror drain to about 0.29 V. The divider units were given half the W/L (0.84 um x 8 um in the present design) so their common source sits near 0.17 V, leaving about 0.12 V across them.
 - The trim source width was set by simulation (1.2 um) and the main sink width as well (3.163 um). The cell_trim run then gave steps of 0.97 % to 1.03 % and a span of -7.8 % to +7.1 % at tt.
 - The steps are about 0.93 % at ss_cold and 1.05 % at ff_hot, because the narrow trim source does not track the wide diode exactly. Monotonicity holds at every corner and crossing that was run.
