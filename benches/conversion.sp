@@ -14,6 +14,15 @@ Isensor sense_mid int {iin}
 Rsensor int sense_mid 100Meg
 Csensor int sense_mid 2p
 
+* SENSOR AT REST
+* The sensor's 100 MOhm and 32 pF settle in milliseconds, so after a real
+* supply ramp INT already rests near VDD/2 when the first trial starts. The
+* short bench ramp cannot wait for that, so INT is held at the sensor's rest
+* level until the reset is released.
+Srest int sense_mid rest_control 0 sensor_rest
+Vrest rest_control 0 pwl(0 1 19u 1 19.001u 0)
+.model sensor_rest sw vt=0.5 vh=0.1 ron=10k roff=1e15
+
 * CLOCK, RESET AND TRIM
 Vclk clock_source 0 pulse(0 {vlogic} 0 1n 1n 124n 250n)
 Rclk clock_source clock_pin 1k

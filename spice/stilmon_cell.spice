@@ -26,17 +26,22 @@ XSNI bni VDDA ani VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * taken above its cascode, so both devices see the same drain voltage.
 XND1 ani nd ndm VSSA sky130_fd_pr__nfet_01v8 w=3.4 l=14.6 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ 100 um2 per device for sigma, gm/Id 15
 XND2 ndm nd VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.4 l=14.6 ad=0.986 as=0.986 pd=7.38 ps=7.38
-XNS1 an nd nsm VSSA sky130_fd_pr__nfet_01v8 w=3.163 l=14.6 ad=0.917 as=0.917 pd=6.906 ps=6.906 $ 0.92 of the diode current, width set by simulation
-XNS2 nsm nd VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.163 l=14.6 ad=0.917 as=0.917 pd=6.906 ps=6.906
+XNS1 an nd nsm VSSA sky130_fd_pr__nfet_01v8 w=3.148 l=14.6 ad=0.913 as=0.913 pd=6.876 ps=6.876 $ 0.914 of the diode current for mid code at tt, width set by simulation
+XNS2 nsm nd VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.148 l=14.6 ad=0.913 as=0.913 pd=6.876 ps=6.876
 
 * TRIM SOURCE AND DIVIDER
-* One 15 % source feeds fifteen equal divider units gated from the diode. The
-* divider raises their sources, so each unit carries 1 % of the feed at a
-* width that can be drawn, and the bits keep exact binary ratios.
-XNT1 tn nd nt1 VSSA sky130_fd_pr__nfet_01v8 w=1.2 l=19.1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.15 of the diode current in three series parts, width set by simulation
-XNT2 nt1 nd nt2 VSSA sky130_fd_pr__nfet_01v8 w=1.2 l=19.1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XNT3 nt2 nd VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.2 l=19.1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XDV0 d0 nd tn VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ divider unit, 2 nA, low W/L for Vds margin, area for matching
+* The trim source is drawn 2 um wide, because narrower devices drift against
+* the 3.4 um diode units over the corners. It feeds fifteen equal divider units
+* gated from the diode. The divider raises their sources, so each unit carries
+* about 1.07 % of the feed at a width that can be drawn, and the bits keep exact
+* binary ratios. The step sits a little above 1 % to keep code 15 clear of +7 %.
+XNT1 tn nd nt1 VSSA sky130_fd_pr__nfet_01v8 w=2 l=16.1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.16 of the diode current in six series parts, length set by simulation
+XNT2 nt1 nd nt2 VSSA sky130_fd_pr__nfet_01v8 w=2 l=16.1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNT3 nt2 nd nt3 VSSA sky130_fd_pr__nfet_01v8 w=2 l=16.1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNT4 nt3 nd nt4 VSSA sky130_fd_pr__nfet_01v8 w=2 l=16.1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNT5 nt4 nd nt5 VSSA sky130_fd_pr__nfet_01v8 w=2 l=16.1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNT6 nt5 nd VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=16.1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDV0 d0 nd tn VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ divider unit, 2.1 nA, low W/L for Vds margin, area for matching
 XDV1 d1 nd tn VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XDV2 d1 nd tn VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XDV3 d2 nd tn VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
