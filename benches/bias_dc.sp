@@ -4,6 +4,10 @@
 Vdda vdda 0 pwl(0 0 10u {vdd})
 Iref iref 0 200n
 Rref iref 0 100G
+* The reference is a transistor output that cannot pull its pin below VSSA,
+* unlike an ideal source, which drives VBP many volts negative while VDDA ramps.
+Dref 0 iref reference_compliance
+.model reference_compliance d(is=1e-15)
 
 Xbias vdda 0 iref vbp vbpc vbnc vmid vbn stilmon_bias
 

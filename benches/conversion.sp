@@ -10,6 +10,10 @@ Vsense sense_mid 0 pwl(0 0 10u {vdd/2})
 * REFERENCE AND SENSOR
 Iref iref 0 200n
 Rref iref 0 100G
+* The reference is a transistor output that cannot pull its pin below VSSA,
+* unlike an ideal source, which drives VBP many volts negative while VDDA ramps.
+Dref 0 iref reference_compliance
+.model reference_compliance d(is=1e-15)
 Isensor sense_mid int {iin}
 Rsensor int sense_mid 100Meg
 Csensor int sense_mid 2p
@@ -18,15 +22,16 @@ Csensor int sense_mid 2p
 * The sensor's 100 MOhm and 32 pF settle in milliseconds, so after a real
 * supply ramp INT already rests near VDD/2 when the first trial starts. The
 * short bench ramp cannot wait for that, so INT is held at the sensor's rest
-* level until the reset is released.
+* level until the reset is released. The reset is released 40 us after the
+* ramp, once the bias has started.
 Srest int sense_mid rest_control 0 sensor_rest
-Vrest rest_control 0 pwl(0 1 19u 1 19.001u 0)
+Vrest rest_control 0 pwl(0 1 49u 1 49.001u 0)
 .model sensor_rest sw vt=0.5 vh=0.1 ron=10k roff=1e15
 
 * CLOCK, RESET AND TRIM
 Vclk clock_source 0 pulse(0 {vlogic} 0 1n 1n 124n 250n)
 Rclk clock_source clock_pin 1k
-Vreset reset_source 0 pwl(0 0 20u 0 20.001u {vlogic})
+Vreset reset_source 0 pwl(0 0 50u 0 50.001u {vlogic})
 Rreset reset_source reset_pin 1k
 Xclock_receiver clock_pin 0 0 vlogic vlogic clock_in sky130_fd_sc_hd__buf_2
 Xreset_receiver reset_pin 0 0 vlogic vlogic reset_in sky130_fd_sc_hd__buf_2
@@ -62,7 +67,7 @@ Xdut vdda 0 iref int vrst rst buf_en cmp_en az latch up dn trim0 trim1 trim2 tri
 .control
 set num_threads=1
 save vdda vdda#branch valid code0 code1 code2 code3 code4 code5 code6 code7 rst vrst
-tran 25n 548u
+tran 25n 578u
 let idda = -vdda#branch
 set wr_singlescale
 set wr_vecnames

@@ -83,11 +83,21 @@ of the plan raised two more cases (R2-1 and R2-2), handled the same way.
        its only load is the comparator's plate. A buffer compensated by its
        32 pF load can ring there while the comparator samples VRST.
      - serious
-     - PENDING
-     - PENDING
+     - The reset buffer carries a 4.8 pF reservoir on VRST and drops its bias
+       when RST is low, so the loop is compensated in both states. The
+       stability bench opens the loop in each state, and the wake-up bench
+       settles VRST with the real comparator in auto-zero as its load.
+     - Row ``stability`` (items ``pm_reset_deg`` and ``pm_autozero_deg``) and
+       row ``wakeup`` (items ``vrst_autozero_step_*``).
    * - R2-2
      - Every row runs at trim code 8, so a trim with two bits swapped passes
        every row while the user's trim setting does the wrong thing.
      - serious
-     - PENDING
-     - PENDING
+     - The ``cell_trim`` bench sweeps all 16 codes, and four rows of the
+       project's configuration hold the smallest and largest step to 0.5 % and
+       1.5 % and the span to −7 % and +7 % at every corner. A swapped pair of
+       bits gives steps of −3 % and +4 %. The rows move to the extracted cell
+       when it is drawn.
+     - Rows ``trim_step_min``, ``trim_step_max``, ``trim_span_low`` and
+       ``trim_span_high``. The datasheet's offset at the best trim code is not
+       yet covered, because the datasheet is not written.
