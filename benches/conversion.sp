@@ -72,6 +72,5 @@ let idda = -vdda#branch
 set wr_singlescale
 set wr_vecnames
 wrdata conversion.dat vdda idda valid code0 code1 code2 code3 code4 code5 code6 code7 rst vrst
-rusage totcputime
 .endc
 .end

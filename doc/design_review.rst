@@ -24,8 +24,9 @@ of the plan raised two more cases (R2-1 and R2-2), handled the same way.
      - Window clock 0 is idle, which centres the quantiser at
        round(128 + 128·Iin/IFS). Steering charge is held to 0.15 fC a swap.
      - ``tests/test_sequencer.py`` counts n − 1 sink and 256 − n up clocks in
-       every trial and checks codes at twelve inputs; rows ``code_typical``
-       and ``code_corners``; block bench ``cell_steering``.
+       every trial and checks codes at twelve inputs. Rows ``code_typical``
+       and ``code_corners``. The block bench ``cell_steering``, run while
+       designing, gave at most 0.06 fC a swap.
    * - DR-2
      - A 1 GΩ bench resistor beside IREF moved full scale by 0.35% to 0.5%.
      - serious
@@ -70,7 +71,10 @@ of the plan raised two more cases (R2-1 and R2-2), handled the same way.
      - serious
      - The runs outside CI are ff 85 °C 1.62 V, ss 0 °C 1.98 V, ss 85 °C 1.62 V,
        ff 0 °C 1.98 V, and tt with the MIM at each corner.
-     - Not yet covered. These runs are made before the corners are closed.
+     - Each block's shortest bench was run once at the four crossings, and the
+       whole wake-up bench at tt with the MIM at each corner, as recorded in
+       the note on the corner crossings. The steering bench and the whole
+       conversion have not been run at the crossings yet.
    * - DR-8
      - 20 µm² matched devices gave mean plus 3σ of 13.2 to 13.9 nA for
        Iup − Idn against 12.5 nA.

@@ -41,7 +41,25 @@ Each trial is 263 clocks. INT is reset to VRST for clocks 0 to 5, the window run
 
 ## Results
 
-RESULTS
+All figures below are from the schematic (no block is drawn yet) with estimated wire loads, and come from one run of `.ci/run` on a clean clone of commit 44c7577 (2026-12-23), whose `signoff run signoff/stilmon.toml` ended in SIGNOFF OPEN. None is extracted or from the model, because neither exists yet.
+
+| Row | Limit | Result | Worst case |
+|---|---|---|---|
+| Code error at −180, −90, 0, 90, 180 nA, tt | ±2 LSB | −0.6 to +0.2 LSB (codes 13, 70, 128, 185, 243) | 90 nA |
+| Code error at −180, 0, 180 nA, every corner | ±4 LSB | −0.8 to +0.2 LSB | ss_cold, −180 nA |
+| Iup − Idn, 30 fixed-seed samples, tt, mean ± 3σ | ±12.5 nA | −7.83 to +6.37 nA | |
+| Analog power with the reference branch, tt, 0 nA | 4 µW | 2.63 µW | |
+| Phase margin, every loop | 60° | 66.1° to 104.8° | reset buffer with RST low, tt |
+| Wake-up settling, reset buffer and comparator | 1000 ns | 409 to 933 ns | INT after a 0.8 V step, ss_cold |
+| Trim step between adjacent codes (project row) | 0.5 % to 1.5 % | 1.05 % to 1.11 % | |
+| Trim span against mid code (project row) | ≤ −7 % and ≥ +7 % | −8.44 % and +7.44 % | ss_cold |
+| Model SNDR, model against transistors, logic rows | | not measured | model, logic bench and flow not built |
+
+The conversion bench also prints VRST − VDDA/2 at the end of each reset, which was between −3.1 and −6.2 mV over the eleven conversions of that run, and the analog power, which was 2.12 to 3.38 µW over all of them (the row applies at tt and 0 nA only).
+
+One transistor conversion at tt takes 8.8 minutes of one CPU (user time of `signoff sim signoff/stilmon.toml conversion --corner tt --at iin=0`, 530 s), against the project's budget of 5 minutes. In CI the eleven conversions run in two waves on 8 cores, and the whole `.ci/run` took 15.5 minutes in that run.
+
+Open items are listed in `signoff/pending`: the real-number model and its two rows, the logic bench and the flow, the layouts of bias, cell and comparator, the datasheet, and three of the four planted faults. Known weaknesses of this first cut are kept in the design notes, chiefly that the cell takes 5 to 7 µs to recover its currents after OUT has sat at a rail, and that the bias has no start-up aid.
 
 ## Sign-off
 
