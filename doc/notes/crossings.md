@@ -1,6 +1,6 @@
 # Runs at the corner crossings
 
-Before the corners are closed, each block's shortest bench is run once outside CI at the crossings that the specification's ranges allow. These runs were made with `signoff sim signoff/stilmon.toml BENCH --corner C --at ...` on the schematic, one run per bench and crossing.
+Before the corners are closed, each block's shortest bench is run once outside CI at the crossings that the specification's ranges allow. These runs were made with the block benches named below (the two block stability benches have since been merged into the stability bench, unchanged) and `signoff sim signoff/stilmon.toml BENCH --corner C --at ...` on the schematic, one run per bench and crossing.
 
 | Block | Bench | ff, 85 C, 1.62 V | ss, 0 C, 1.98 V | ss, 85 C, 1.62 V | ff, 0 C, 1.98 V |
 |---|---|---|---|---|---|

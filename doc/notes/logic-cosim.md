@@ -1,0 +1,7 @@
+# Sequencer in ngspice
+
+**Port order.** In the first co-simulation smoke test no output ever moved. d_cosim maps the first node of each bracket to the most significant bit of the wrapper's vector, and the deck had listed clk first, so the sequencer saw a constant clock. The deck now lists {dout, rst_n, clk} and {valid, code[7:0], dn, up, latch, az, cmp_en, buf_en, rst_int} from the top bit down, as the wrapper's port comments give them.
+
+**Library name.** vlnggen names its library after the first file that ends in .v and ignores .sv files. The Makefile copies the wrapper under a .v name into build/cosim and passes -sv to Verilator.
+
+**Reset in the testbench.** The first Icarus run reported unknown outputs during reset. rst_n was initialised to 0 in its declaration, which gives no falling edge, so the asynchronous reset never fired. The testbench now drives rst_n low from an initial block.
