@@ -4,10 +4,13 @@ COSIM := $(BUILD)/cosim/stilmon_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYOUTS := $(patsubst layout/%.py,$(BUILD)/gds/%.gds,$(wildcard layout/stilmon_*.py))
+IMAGES := $(patsubst $(BUILD)/gds/%.gds,doc/img/%.png,$(LAYOUTS))
 
-.PHONY: all cosim lint test signoff check sim clean
+.PHONY: all cosim layout images lint test signoff check sim crossings overrange clean
 
-all: cosim
+all: cosim layout
 
 # ngspice's vlnggen names the library after the first .v file, so the wrapper
 # is copied under that ending before Verilator reads it as SystemVerilog
@@ -20,6 +23,21 @@ $(COSIM): rtl/stilmon_cosim.sv rtl/stilmon_seq.sv
 
 cosim: $(COSIM)
 
+# the klayout module is in the PDK's Python, not in the project's venv
+$(BUILD)/gds/%.gds: layout/%.py layout/devices.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE to a Python with the klayout module"; exit 1; }
+	mkdir -p $(BUILD)/gds
+	$(KLAYOUT_PYTHON) $<
+
+layout: $(LAYOUTS)
+
+# committed plots for the README, made from the GDS
+doc/img/%.png: $(BUILD)/gds/%.gds layout/render.py
+	mkdir -p doc/img
+	$(KLAYOUT_PYTHON) layout/render.py $< $@
+
+images: $(IMAGES)
+
 lint:
 	verilator --lint-only -Wall rtl/stilmon_seq.sv
 	verilator --lint-only -Wall rtl/stilmon_cosim.sv rtl/stilmon_seq.sv
@@ -27,7 +45,7 @@ lint:
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -36,8 +54,12 @@ signoff: cosim
 check: lint test signoff
 
 # one bench at one corner while designing: make sim BENCH=conversion CORNER=tt AT=iin=0
-sim: cosim
+sim: cosim layout
 	signoff sim signoff/stilmon.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
+
+# runs outside CI, recorded in doc/notes/crossings.md and doc/notes/overrange.md
+crossings overrange: cosim layout
+	benches/outside_ci.sh $@
 
 clean:
 	rm -rf $(BUILD)

@@ -9,6 +9,7 @@ stilmon_comp decision, offset, kickback, current and hold leakage
 .param ntrial=6
 .param vmid={vdd/2}
 .param od1=1m od2=-1m od3=0.5m od4=-0.5m od5=0.8 od6=-0.8
+.param iramp=0
 
 * SUPPLIES
 vdd vdda 0 {vdd}
@@ -49,6 +50,11 @@ rin ins inr 1k
 sin inr in inc 0 swbuf
 vinc inc 0 pulse(0 1 0 1n 1n {eon*clk-2n} {P*clk})
 cint in 0 32p
+
+* INPUT RAMP
+* The sensor current keeps integrating while the comparator decides. 179.2 nA on 32 pF moves IN by
+* 1.4 mV a clock, from the AZ fall to the end of the LATCH clock.
+iramp 0 in pulse(0 {iramp} {(eon+5)*clk} 1n 1n {2*clk} {P*clk})
 
 * DEVICE UNDER TEST
 xdut vdda 0 vbn in ref en az latch dout stilmon_comp
@@ -173,10 +179,80 @@ repeat 13
   set hi = $&newhi
   set lo = $&newlo
 end
-let offset_mv = 1000*($lo + $hi)/2
+let offset_v = ($lo + $hi)/2
+let offset_mv = 1000*offset_v
 let offset_found = abs(offset_mv) lt 3.9
 echo "offset_found = $&offset_found"
 echo "offset_mv = $&offset_mv"
+set offset = $&offset_v
+
+* RAMP CASES
+* IN starts 0.9 mV below the trip point when AZ falls and ends 0.5 mV above it at the strobe, so a
+* comparator that follows IN keeps the bit, and the mirror image must drop it. The ramp is placed
+* about the offset found above, so that these cases test the lag alone.
+let start_v = $offset - 0.9m
+set start = $&start_v
+alterparam iramp = 179.2n
+alterparam od1 = $start
+alterparam od2 = $start
+reset
+tran 1n 6u 0 5n
+meas tran drise find v(dout) at=5.875u
+let rise_error = drise lt 0.8
+set rise_error = $&rise_error
+let start_v = $offset + 0.9m
+set start = $&start_v
+alterparam iramp = -179.2n
+alterparam od1 = $start
+alterparam od2 = $start
+reset
+tran 1n 6u 0 5n
+meas tran dfall find v(dout) at=5.875u
+let ramp_errors = $rise_error + (dfall gt 0.8)
+echo "ramp_errors = $&ramp_errors"
+
+* LAG BY BISECTION
+* The start level at which the decision flips gives the time at which IN crossed the offset, and
+* the lag is how long before the strobe that was, in clocks. Rising and falling ramps are found
+* apart, because the stages slew on their sinks in one direction and on their pfets in the other.
+set first = 1
+foreach slope 179.2n -179.2n
+  alterparam iramp = $slope
+  set lo = -4m
+  set hi = 4m
+  repeat 13
+    let mid = ($lo + $hi)/2
+    set midv = $&mid
+    alterparam od1 = $midv
+    alterparam od2 = $midv
+    reset
+    tran 1n 6u 0 5n
+    meas tran dsample find v(dout) at=5.875u
+    let up = dsample gt 0.8
+    let newhi = up*$midv + (1 - up)*$hi
+    let newlo = (1 - up)*$midv + up*$lo
+    set hi = $&newhi
+    set lo = $&newlo
+  end
+  let start_v = ($lo + $hi)/2
+  let lag = 1 - abs($offset - start_v)/1.4m
+  if $first = 1
+    set lag_rise = $&lag
+  else
+    set lag_fall = $&lag
+  end
+  set first = 0
+end
+let lag_rise_clocks = $lag_rise
+let lag_fall_clocks = $lag_fall
+let lag_clocks = lag_rise_clocks
+if lag_fall_clocks > lag_clocks
+  let lag_clocks = lag_fall_clocks
+end
+echo "lag_rise_clocks = $&lag_rise_clocks"
+echo "lag_fall_clocks = $&lag_fall_clocks"
+echo "lag_clocks = $&lag_clocks"
+alterparam iramp = 0
 
 * HOLD AT 85 C
 * Drift of the first stage's held input over 500 ns, from the leakage of its open switch with the

@@ -29,11 +29,12 @@ Vrest rest_control 0 pwl(0 1 49u 1 49.001u 0)
 .model sensor_rest sw vt=0.5 vh=0.1 ron=10k roff=1e15
 
 * CLOCK, RESET AND TRIM
-Vclk clock_source 0 pulse(0 {vlogic} 0 1n 1n 124n 250n)
-Rclk clock_source clock_pin 1k
+* The clock drives only the co-simulated sequencer, so it enters the bridge
+* directly. A receiver cell here switched on both edges of every clock and
+* drove nothing analog.
+Vclk clock_in 0 pulse(0 {vlogic} 0 1n 1n 124n 250n)
 Vreset reset_source 0 pwl(0 0 50u 0 50.001u {vlogic})
 Rreset reset_source reset_pin 1k
-Xclock_receiver clock_pin 0 0 vlogic vlogic clock_in sky130_fd_sc_hd__buf_2
 Xreset_receiver reset_pin 0 0 vlogic vlogic reset_in sky130_fd_sc_hd__buf_2
 Rtrim0 trim0 0 1k
 Rtrim1 trim1 0 1k
@@ -66,6 +67,12 @@ Xdut vdda 0 iref int vrst rst buf_en cmp_en az latch up dn trim0 trim1 trim2 tri
 
 .control
 set num_threads=1
+* ngspice drops trtol from 7 to 1 once XSPICE devices are present, which more
+* than doubles the run time. The bridges and the sequencer have no charge
+* to truncate, so the analog default is put back. A relative tolerance of
+* 0.2 % moves a residue by a few tenths of a millivolt (0.1 LSB).
+set xtrtol=7
+option reltol=2e-3
 save vdda vdda#branch valid code0 code1 code2 code3 code4 code5 code6 code7 rst vrst
 tran 25n 578u
 let idda = -vdda#branch

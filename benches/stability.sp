@@ -59,10 +59,6 @@ XCaz plate 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=15
 vmid mid 0 {vmid}
 von on 0 {vdd}
 
-* IDLE BLOCK
-* Instantiated powered down so that its stage and switch subcircuits are loaded.
-xidle vdda 0 vbn mid mid 0 0 0 idle_dout stilmon_comp
-
 * COPY A, FIRST STAGE LOOP
 rrefa mid refa 2k
 xprna platea on refa 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -73,14 +69,14 @@ cwa hold1a 0 3f
 lbrka hold1a g1a 1meg
 cinja g1a inja 1
 vinja inja 0 dc 0 ac 1
-xs1a vdda 0 vbn 0 g1a out1a stilmon_comp_stage wsink=8
+xs1a vdda 0 vbn 0 g1a out1a stilmon_comp_stage wsink=16
 xz1a vdda 0 hold1a out1a on 0 stilmon_comp_switch
 xc1a hold2a out1a sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 cp1a out1a 0 5f
 cw2a hold2a 0 2f
-xs2a vdda 0 vbn 0 hold2a out2a stilmon_comp_stage wsink=4
+xs2a vdda 0 vbn 0 hold2a out2a stilmon_comp_stage wsink=32
 xz2a vdda 0 hold2a out2a on 0 stilmon_comp_switch
-xs3a vdda 0 vbn vdda out2a out3a stilmon_comp_stage wsink=3
+xs3a vdda 0 vbn vdda out2a out3a stilmon_comp_stage wsink=24
 
 * COPY B, SECOND STAGE LOOP
 rrefb mid refb 2k
@@ -89,7 +85,7 @@ xprpb plateb 0 refb vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 cpb plateb 0 35f
 xc0b hold1b plateb sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 cwb hold1b 0 3f
-xs1b vdda 0 vbn 0 hold1b out1b stilmon_comp_stage wsink=8
+xs1b vdda 0 vbn 0 hold1b out1b stilmon_comp_stage wsink=16
 xz1b vdda 0 hold1b out1b on 0 stilmon_comp_switch
 xc1b hold2b out1b sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 cp1b out1b 0 5f
@@ -97,9 +93,9 @@ cw2b hold2b 0 2f
 lbrkb hold2b g2b 1meg
 cinjb g2b injb 1
 vinjb injb 0 dc 0 ac 1
-xs2b vdda 0 vbn 0 g2b out2b stilmon_comp_stage wsink=4
+xs2b vdda 0 vbn 0 g2b out2b stilmon_comp_stage wsink=32
 xz2b vdda 0 hold2b out2b on 0 stilmon_comp_switch
-xs3b vdda 0 vbn vdda out2b out3b stilmon_comp_stage wsink=3
+xs3b vdda 0 vbn vdda out2b out3b stilmon_comp_stage wsink=24
 
 .control
 set num_threads=1

@@ -5,7 +5,10 @@ The architecture plan was reviewed before design work by reviewers who had only
 the specification, the locked limits and the plan. They worked concrete cases
 by hand and ran no simulation. Every finding below was checked and fixed in the
 plan before the blocks were designed, and no limit was eased. A second reading
-of the plan raised two more cases (R2-1 and R2-2), handled the same way.
+of the plan raised two more cases (R2-1 and R2-2), handled the same way. The
+third revision (R3-1 to R3-4) followed a reading of the first circuit's
+netlists and of a conversion waveform at +90 nA and tt, and R3-5 came from the
+comparator's lag measurement on the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +108,56 @@ of the plan raised two more cases (R2-1 and R2-2), handled the same way.
      - Rows ``trim_step_min``, ``trim_step_max``, ``trim_span_low`` and
        ``trim_span_high``. The datasheet's offset at the best trim code is not
        yet covered, because the datasheet is not written.
+   * - R3-1
+     - The last window clock was always an up clock, in the clock in which the
+       comparator decides, so INT rose by 1.56 mV during the decision. At
+       +90 nA and tt the comparator settled 50 ns after LATCH rose in trial 7,
+       the bit was dropped and the code was 185 (ideal 185.6).
+     - serious
+     - Window clock 255 is idle and clocks 0 to 254 steer with
+       n − 1 > bitrev8(k), so the counts stay n − 1 and 256 − n and no
+       feedback current moves INT while the comparator decides.
+     - ``tests/test_sequencer.py`` checks that UP and DN are low from the AZ
+       fall until LATCH. Rows ``code_typical`` and ``code_corners``. The
+       codes before and after are in the note on the idle clock.
+   * - R3-2
+     - The input still integrates in the idle clock (1.41 mV at +180 nA), so
+       a comparator that lags by λ clocks reads a gain error of
+       0.5·λ·|Iin|/IFS LSB, and the decision bench held its input still.
+     - serious
+     - The decision bench has a ramp case about the measured offset (−0.9 mV
+       at the AZ fall rising to +0.5 mV at the strobe must give 1, and its
+       mirror image 0) and finds the lag by bisection. The plan budgets
+       λ ≤ 0.5 clock.
+     - Project rows ``comp_lag`` and ``comp_ramp_errors`` at every corner, on
+       the extracted comparator.
+   * - R3-3
+     - The planted logic fault edited the line that gated window clock 0,
+       which the fix of R3-1 removes. Gating clock 255 on ``dn`` instead
+       changes nothing, because ``dn`` is already low there.
+     - serious
+     - The fault gates ``up``, so that clock 255 becomes an up clock. Trial
+       code 128 then gets 129 up clocks, and ratio 0.0035 gives code 129
+       instead of 128.
+     - Fault ``idle_clock_up``, caught by ``tests/test_sequencer.py``.
+   * - R3-4
+     - The sequencer test counted clocks and read codes from an ideal
+       integrator with no lag, so both steering schemes passed it.
+     - serious
+     - The test checks that UP and DN are low from the AZ fall until LATCH and
+       that one of them is high in the first window clock, and its ideal
+       integrator has a lag. With λ = 0.6 and ratio 0.004 (ideal 128.512) the
+       new scheme gives 129 and the old one 128.
+     - ``tests/test_sequencer.py``. The old RTL fails it.
+   * - R3-5
+     - With stage sinks of 8, 4 and 3 µm the comparator's lag was 0.57 clock at
+       ff_hot on the schematic, because the second stage railed at the AZ fall
+       and slewed back on 0.4 µA.
+     - serious
+     - The stage sinks are 16, 32 and 12 µm, which gave 0.27 to 0.28 clock
+       at the three corners on the schematic for about 0.2 µW more average
+       power. After extraction the falling ramp at ss_cold lagged 0.367 clock,
+       past the 0.357 clock at which the ramp case flips, and XS3 went to
+       24 µm.
+     - Rows ``comp_lag`` (the larger of the rising and falling lags) and
+       ``comp_ramp_errors``. The notes on the comparator lag.

@@ -72,7 +72,7 @@ module stilmon_seq (
   always_comb begin
     in_window    = next_index >= WindowFirst && next_index <= WindowLast;
     window_clock = 8'(next_index - WindowFirst);
-    sink_next    = next_code > bit_reverse(window_clock);
+    sink_next    = next_code - 8'd1 > bit_reverse(window_clock);
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -102,9 +102,10 @@ module stilmon_seq (
       az      <= next_index >= ZeroFirst && next_index <= ZeroLast;
       latch   <= next_index == LastClock;
 
-      // window clock 0 idles to centre the quantiser
-      dn <= in_window && window_clock != 8'd0 && sink_next;
-      up <= in_window && window_clock != 8'd0 && !sink_next;
+      // The last window clock idles to centre the quantiser. It sits at the
+      // end so that no feedback current moves INT while the comparator decides.
+      dn <= in_window && window_clock != 8'd255 && sink_next;
+      up <= in_window && window_clock != 8'd255 && !sink_next;
 
       if (conversion_end) code <= kept;
       valid <= conversion_end;

@@ -3,7 +3,7 @@
 * REFERENCE
 * IREF is drawn out of the cascode drain, which is also the mirror gate, so the
 * reference devices sit at the same drain voltage as the mirror devices in the cell.
-Rw_iref IREF VBP 10 $ wire estimate, IREF and VBP are one net
+Riref IREF VBP sky130_fd_pr__res_generic_m1 w=0.5 l=1 $ short metal 1 link, so IREF and VBP are two ports
 XMR1 ar VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ matched unit, 100 nA at gm/Id 15
 XMR2 ar VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ matched unit
 XSR br VSSA ar VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the cell's steering switch
@@ -43,13 +43,4 @@ XV2 VSSA VSSA VMID VMID sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.5
 * and the ramp of VDDA divides evenly.
 XCV1 VMID VDDA sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF each side against kicks
 XCV2 VMID VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-Cpv1 VDDA VSSA 60f $ bottom-plate estimate of XCV1
-
-* WIRE ESTIMATES
-Cw_vbp VBP VSSA 5f
-Cw_vbpc VBPC VSSA 5f
-Cw_vbnc VBNC VSSA 5f
-Cw_ar ar VSSA 2f
-Cw_br br VSSA 2f
-Cw_vbn VBN VSSA 3f
 .ends

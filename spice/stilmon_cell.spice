@@ -96,23 +96,5 @@ XIDN dnb DN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * An output cascode pulled into triode by OUT at a rail kicks its gate line.
 XCDP VBPC VDDA sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF
 XCDN VBNC VSSA sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-Cpb_dp VDDA VSSA 40f $ bottom-plate estimate of XCDP
 
-* WIRE ESTIMATES
-Cw_au au VSSA 3f
-Cw_af af VSSA 3f
-Cw_buo buo VSSA 1f
-Cw_bud bud VSSA 1f
-Cw_bf bf VSSA 1f
-Cw_nd nd VSSA 5f
-Cw_bni bni VSSA 1f
-Cw_ani ani VSSA 2f
-Cw_an an VSSA 4f
-Cw_bno bno VSSA 1f
-Cw_bnd bnd VSSA 1f
-Cw_tn tn VSSA 3f
-Cw_et et VSSA 2f
-Cw_upb upb VSSA 2f
-Cw_dnb dnb VSSA 2f
-Cw_out OUT VSSA 3f
 .ends

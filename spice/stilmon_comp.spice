@@ -1,21 +1,3 @@
-* GAIN STAGE
-.subckt stilmon_comp_stage VDDA VSSA VBN ENB IN OUT wsink=6
-XMH S ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ header, long against off-state leakage at ff and 85 C
-XMP OUT IN S VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion for gm/Id near 17
-XMN OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w={wsink} l=2 ad={0.29*wsink} as={0.29*wsink} pd={2*(wsink+0.29)} ps={2*(wsink+0.29)} $ 100 nA/um mirror of VBN
-Cw_out OUT VSSA 2f $ wire estimate
-.ends stilmon_comp_stage
-
-* AUTO-ZERO SWITCH
-* An nfet alone, since the held level stays below 1.1 V at every corner, and a pfet leaks too much
-* at ff and 85 C. Half-size dummies on both sides take its channel charge. Their gate (ONBL) rises
-* one gate delay after ON falls, so that a dummy turns on only once the main device is off.
-.subckt stilmon_comp_switch VDDA VSSA HOLD OUT ON ONBL
-XMN HOLD ON OUT VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ below 50 kOhm at ss, long against leakage
-XMNH HOLD ONBL HOLD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half the main area
-XMNO OUT ONBL OUT VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half the main area
-.ends stilmon_comp_switch
-
 * LOGIC
 .subckt stilmon_comp_inv VDDA VSSA A Y
 XMN Y A VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
@@ -102,26 +84,21 @@ XCB3 VB3 VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, the latch input sta
 
 * input coupling
 XC0 HOLD1 PLATE sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF sets switch-charge offset and kT/C
-Cp_plate PLATE VSSA 30f $ bottom-plate estimate, 3 % of the MIM
-Cw_plate PLATE VSSA 5f $ wire estimate
-Cw_hold1 HOLD1 VSSA 3f $ wire estimate
 
 * first stage
-XS1 VDDA VSSA VB1 HEADB HOLD1 OUT1 stilmon_comp_stage wsink=8
+XS1 VDDA VSSA VB1 HEADB HOLD1 OUT1 stilmon_comp_stage wsink=16 $ 1.6 uA, lag within a third of a clock
 XZ1 VDDA VSSA HOLD1 OUT1 ZS ZSBL stilmon_comp_switch
 
 * interstage coupling
 XC1 HOLD2 OUT1 sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 160 fF, well above the second stage gate
-Cp_out1 OUT1 VSSA 5f $ bottom-plate estimate
-Cw_hold2 HOLD2 VSSA 2f $ wire estimate
 
 * second stage
-XS2 VDDA VSSA VB2 HEADB HOLD2 OUT2 stilmon_comp_stage wsink=4
+XS2 VDDA VSSA VB2 HEADB HOLD2 OUT2 stilmon_comp_stage wsink=32 $ 3.2 uA, slews back from the rail it hits when AZ falls
 XZ2 VDDA VSSA HOLD2 OUT2 ZS ZSBL stilmon_comp_switch
 
 * latch input stage, off during auto-zero so that no mid-rail level reaches the latch
 XGB VDDA VSSA ENS AZB BUFB stilmon_comp_nand2
-XS3 VDDA VSSA VB3 BUFB OUT2 OUT3 stilmon_comp_stage wsink=3
+XS3 VDDA VSSA VB3 BUFB OUT2 OUT3 stilmon_comp_stage wsink=24 $ 2.4 uA for the falling lag, wider moves its trip point and the offset
 
 * latch clock
 XIL1 VDDA VSSA LATCH LB stilmon_comp_inv
@@ -150,7 +127,5 @@ XSKP S3 LC S1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 * output, high when IN is above REF
 XON DOUT S2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic
 XOP DOUT S2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long against off-state leakage at ff and 85 C
-Cw_out3 OUT3 VSSA 2f $ wire estimate
-Cw_dout DOUT VSSA 3f $ wire estimate
 
 .ends stilmon_comp

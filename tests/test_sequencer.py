@@ -26,5 +26,5 @@ def test_sequencer_bench(tmp_path):
         tmp_path, [ROOT / "rtl/stilmon_seq.sv", ROOT / "tests/rtl/stilmon_seq_tb.sv"])
     assert failures == 0, output[-3000:]
     assert checks > 60000
-    assert valids == 16
+    assert valids == 17
 

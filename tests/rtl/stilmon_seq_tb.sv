@@ -29,9 +29,12 @@ module stilmon_seq_tb;
 
   // IDEAL INTEGRATOR
   // Charge in units of one full-scale current for one clock; the input adds
-  // ratio per window clock, up adds one and dn removes one.
+  // ratio per window clock, up adds one and dn removes one. A comparator that
+  // lags by lag clocks misses that part of the last window clock's step.
   real ratio = 0.0;
+  real lag = 0.0;
   real charge = 0.0;
+  real last_step = 0.0;
   int  forced = -1;   // -1 follows the integrator, 0 or 1 holds dout
 
   // TRIAL MONITOR
@@ -75,15 +78,22 @@ module stilmon_seq_tb;
     if (!rst_int && !latch && clock_in_trial > 0) window_clocks++;
     if (dn) sink_clocks++;
     if (up) up_clocks++;
-    if (!rst_int && !latch && window_clocks > 0)
-      charge = charge + ratio + (up ? 1.0 : 0.0) - (dn ? 1.0 : 0.0);
+    if (!rst_int && !latch && window_clocks > 0) begin
+      last_step = ratio + (up ? 1.0 : 0.0) - (dn ? 1.0 : 0.0);
+      charge = charge + last_step;
+    end
+    if (prev_rst_int && !rst_int)
+      check(up || dn, $sformatf("trial %0d has no feedback in its first window clock", trial_index));
     if (prev_az && !az) az_fall_clock = clock_in_trial;
+    if (az_fall_clock >= 0 && latch_clock < 0)
+      check(!up && !dn, $sformatf("trial %0d steers between az fall and latch", trial_index));
     if ((az || latch || (az_fall_clock >= 0 && latch_clock < 0)) && !cmp_en) cmp_gap = 1'b1;
     if (latch) begin
       latch_clock = clock_in_trial;
-      dout <= (forced < 0) ? (charge > 0.0) : forced[0];
+      dout <= (forced < 0) ? (charge - lag * last_step > 0.0) : forced[0];
     end
     prev_az = az;
+    prev_rst_int = rst_int;
     clock_in_trial++;
   end
 
@@ -130,6 +140,12 @@ module stilmon_seq_tb;
 
     // first conversion ends on the ratio in force
     foreach (ratios[i]) convert(ratios[i], ideal(ratios[i]));
+
+    // A comparator that lags by 0.6 clock still gives 129 at ratio 0.004
+    // (ideal 128.512), because only the input moves INT in the last clock.
+    lag = 0.6;
+    convert(0.004, 129);
+    lag = 0.0;
 
     // constant decisions
     forced = 1;

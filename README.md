@@ -33,39 +33,55 @@ The sequencer is synthesisable SystemVerilog. In the transistor benches it runs 
 | stilmon_bias | `spice/stilmon_bias.spice` | Cascoded PMOS reference from IREF, low-voltage cascode gates, VMID = VDDA/2 from a symmetric stack, and VBN for the power-gated blocks |
 | stilmon_cell | `spice/stilmon_cell.spice` | Cascoded up source and trimmed sink, always on, steered to OUT or dumped to a rail. Trim spans −8.5 % to +7.5 % in 16 steps, mid code 8 |
 | stilmon_integ | `spice/stilmon_integ.spice` | 30 pF of MIM, reset switch, and a power-gated class-AB buffer that copies VMID to VRST |
-| stilmon_comp | `spice/stilmon_comp.spice` | 1 pF coupling capacitor, two auto-zeroed current-limited gain stages, power gating, and a flip-flop that holds DOUT |
+| stilmon_comp | `spice/stilmon_comp.spice`, `spice/stilmon_comp_stage.spice` | 1 pF coupling capacitor, two auto-zeroed current-limited gain stages, power gating, and a flip-flop that holds DOUT |
 | stilmon | `spice/stilmon.spice` | Top level that wires the four blocks, with estimated wire loads |
 | stilmon_seq | `rtl/stilmon_seq.sv` | Trial counter, DDPM steering on the bit-reversed window count, SAR register, CODE and VALID |
 
-Each trial is 263 clocks. INT is reset to VRST for clocks 0 to 5, the window runs from the release of RST to the rising edge of LATCH (256 clocks, window clock 0 idle), the comparator auto-zeros on VRST in clocks 256 to 260 and reads INT in clock 261, and LATCH strobes it at clock 262. A conversion is 2104 clocks (526 µs), and VALID is high for one clock at the end of every conversion. The design notes in `doc/notes/` describe each block, and `doc/design_review.rst` lists the review findings and what covers them.
+Each trial is 263 clocks. INT is reset to VRST for clocks 0 to 5, the window runs from the release of RST to the rising edge of LATCH (256 clocks), the comparator auto-zeros on VRST in clocks 256 to 260 and reads INT in clock 261, and LATCH strobes it at clock 262. Clock 261 is also the last window clock, and it is idle: no feedback current moves INT while the comparator decides. A conversion is 2104 clocks (526 µs), and VALID is high for one clock at the end of every conversion. The design notes in `doc/notes/` describe each block, and `doc/design_review.rst` lists the review findings and what covers them.
+
+## Layout
+
+The bias, the cell and the comparator are drawn by klayout.db scripts in `layout/` (`make layout` writes `build/gds/CELL.gds`), with the device shapes of `layout/devices.py`. Each passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in netgen, in `signoff run signoff/stilmon_CELL.toml`. The benches simulate their extracted netlists. stilmon_integ, with the 30 pF array, and the top level stay schematic until the top is drawn. The plots below show diffusion, poly and metal 1 to 4, and are made from the GDS by `make images` (`layout/render.py`).
+
+| Block | Area | Layout |
+|---|---|---|
+| stilmon_bias | 5941 µm² | ![stilmon_bias](doc/img/stilmon_bias.png) |
+| stilmon_cell | 8483 µm² | ![stilmon_cell](doc/img/stilmon_cell.png) |
+| stilmon_comp | 6370 µm² | ![stilmon_comp](doc/img/stilmon_comp.png) |
+
+The cell's up and sink mirrors are two common-centroid arrays (ABBA between dummies), and its fifteen trim divider units sit in one row in an interleaved bit order. The bias places its reference and mirror units in one row between dummies, and the comparator keeps each auto-zero switch with its half-size dummies on one diffusion. The notes on each layout give the floorplan and the checks.
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet) with estimated wire loads, and come from one run of `.ci/run` on a clean clone of commit 44c7577 (2026-12-23), whose `signoff run signoff/stilmon.toml` ended in SIGNOFF OPEN. None is extracted or from the model, because neither exists yet.
+The figures below come from one run of `signoff run signoff/stilmon.toml -j 5` on 2026-12-24, on the tree of the commit that added the layouts, which ended in SIGNOFF OPEN with only the model and logic rows open. Every figure of the transistor rows is simulated with the extracted bias, cell and comparator. The integrator, the top-level wiring, the stage copies that the stability bench opens and the benches' logic buffers were simulated from their schematics, which is why signoff's own table says "met on the schematic" for each row.
 
 | Row | Limit | Result | Worst case |
 |---|---|---|---|
-| Code error at −180, −90, 0, 90, 180 nA, tt | ±2 LSB | −0.6 to +0.2 LSB (codes 13, 70, 128, 185, 243) | 90 nA |
-| Code error at −180, 0, 180 nA, every corner | ±4 LSB | −0.8 to +0.2 LSB | ss_cold, −180 nA |
-| Iup − Idn, 30 fixed-seed samples, tt, mean ± 3σ | ±12.5 nA | −7.83 to +6.37 nA | |
-| Analog power with the reference branch, tt, 0 nA | 4 µW | 2.63 µW | |
-| Phase margin, every loop | 60° | 66.1° to 104.8° | reset buffer with RST low, tt |
-| Wake-up settling, reset buffer and comparator | 1000 ns | 409 to 933 ns | INT after a 0.8 V step, ss_cold |
-| Trim step between adjacent codes (project row) | 0.5 % to 1.5 % | 1.05 % to 1.11 % | |
-| Trim span against mid code (project row) | ≤ −7 % and ≥ +7 % | −8.44 % and +7.44 % | ss_cold |
+| Code error at −180, −90, 0, 90, 180 nA, tt | ±2 LSB | −1.0 to +0.2 LSB (codes 13, 70, 127, 185, 243) | 0 nA |
+| Code error at −180, 0, 180 nA, every corner | ±4 LSB | −1.0 to +1.2 LSB | ff_hot, −180 nA |
+| Iup − Idn, 30 fixed-seed samples, tt, mean ± 3σ | ±12.5 nA | −7.96 to +9.10 nA | |
+| Analog power with the reference branch, tt, 0 nA | 4 µW | 3.15 µW | |
+| Phase margin, every loop | 60° | 66.0° to 113.2° | reset buffer with RST low, tt |
+| Wake-up settling, reset buffer and comparator | 1000 ns | 296 to 933 ns | INT after a 0.8 V step, ss_cold |
+| Trim step between adjacent codes (project row) | 0.5 % to 1.5 % | 1.05 % to 1.12 % | |
+| Trim span against mid code (project row) | ≤ −7 % and ≥ +7 % | −8.43 % and +7.43 % | ss_cold |
+| Comparator lag (project row) | 0.5 clock | 0.31 to 0.34 clock | ss_cold |
+| Wrong ramp decisions (project row) | 0 | 0 | |
 | Model SNDR, model against transistors, logic rows | | not measured | model, logic bench and flow not built |
 
-The conversion bench also prints VRST − VDDA/2 at the end of each reset, which was between −3.1 and −6.2 mV over the eleven conversions of that run, and the analog power, which was 2.12 to 3.38 µW over all of them (the row applies at tt and 0 nA only).
+The block configurations, run on their own with `signoff run signoff/stilmon_CELL.toml` on the same tree, ended in SIGNOFF PASS: VBN current 100.2 nA (95 to 105), smallest trim step 1.049 % (at least 0.9), comparator settling 347 to 589 ns (at most 1000).
 
-One transistor conversion at tt takes 8.8 minutes of one CPU (user time of `signoff sim signoff/stilmon.toml conversion --corner tt --at iin=0`, 530 s), against the project's budget of 5 minutes. In CI the eleven conversions run in two waves on 8 cores, and the whole `.ci/run` took 15.5 minutes in that run.
+The comparator's ramp decisions were also run at each corner with the temperature at 0 °C and 85 °C (a project row, `comp_ramp_errors_temperature`). At ss, 85 °C and 1.62 V the falling ramp is decided wrongly, which `signoff/pending` lists; the note on the corner crossings has the runs outside CI at the four corner crossings and the MIM corners, and the note on overrange the conversions at ±250 nA and after them.
 
-Open items are listed in `signoff/pending`: the real-number model and its two rows, the logic bench and the flow, the layouts of bias, cell and comparator, the datasheet, and three of the four planted faults. Known weaknesses of this first cut are kept in the design notes, chiefly that the cell takes 5 to 7 µs to recover its currents after OUT has sat at a rail, and that the bias has no start-up aid.
+One conversion on the extracted core took 15 to 25 CPU minutes with the bench as it was, and the bench now sets ngspice's truncation tolerance and relative tolerance and drives the sequencer's clock directly, which leaves every code at the five typical inputs unchanged (see the note on the conversion bench run time).
+
+Open items are listed in `signoff/pending`: the real-number model and its two rows, the logic bench and the flow, the datasheet, the model's planted fault, and the ramp decision at ss, 85 °C and 1.62 V. Known weaknesses are kept in the design notes, chiefly that the cell still moves 0.41 fC a swap after extraction (about 1 LSB at mid code), that it takes 5 to 7 µs to recover its currents after OUT has sat at a rail, and that the bias has no start-up aid.
 
 ## Sign-off
 
 The project needs the `signoff` command, installed on the build machines, to judge what it builds. `signoff run signoff/stilmon.toml` runs every bench at the corners of `signoff/stilmon.limits.toml` (tt; ss, 1.62 V, 0 °C; ff, 1.98 V, 85 °C) and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows or parts are still open the verdict is SIGNOFF OPEN, and `signoff/pending` lists each of them with its reason.
 
-`signoff/stilmon.limits.toml` is a copy of the locked limits and must stay equal to them. `signoff/stilmon.toml` adds the benches, the block list and the project's own rows (trim step and span at every corner).
+`signoff/stilmon.limits.toml` is a copy of the locked limits and must stay equal to them. `signoff/stilmon.toml` adds the benches, the block list with the layouts of the drawn blocks, the project's own rows (trim step and span, comparator lag and ramp decisions, at every corner) and two planted faults. `signoff/stilmon_bias.toml`, `signoff/stilmon_cell.toml` and `signoff/stilmon_comp.toml` check each drawn block on its own: DRC, LVS, extraction and one row from its block bench at the three corners. The cell's configuration also holds the planted layout fault.
 
 ## Building and testing
 
@@ -75,16 +91,17 @@ The test command is
 make check
 ```
 
-It lints the RTL with Verilator, runs the pytest suite (the sequencer testbench in Icarus and the measurement package), builds the co-simulation library with ngspice's vlnggen, and runs `signoff run` on every configuration in `signoff/`. `.ci/run` installs the Debian and Python packages that this uses and then runs the same command. ngspice 45, Verilator, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT` and `signoff` come with the build machine.
+It lints the RTL with Verilator, runs the pytest suite (the sequencer testbench in Icarus and the measurement package), builds the co-simulation library with ngspice's vlnggen, writes the GDS of the drawn blocks with the layout scripts, and runs `signoff run` on every configuration in `signoff/`. `.ci/run` installs the Debian and Python packages that this uses and then runs the same command. ngspice 45, Verilator, Icarus Verilog, Magic, netgen, the SKY130 PDK under `$PDK_ROOT`, a Python with the klayout module named by `$PYTHON_EXE`, and `signoff` come with the build machine.
 
 While designing, one bench runs at one corner with `make sim BENCH=conversion CORNER=tt AT=iin=90e-9` (or `signoff sim signoff/stilmon.toml BENCH --corner C`).
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit a block, sizes explained beside the devices |
-| `benches/` | ngspice decks, one a bench |
+| `benches/` | ngspice decks, one a bench, and the configuration and script of the runs outside CI (`make crossings`, `make overrange`) |
+| `layout/` | klayout.db scripts of the drawn blocks, their shared device shapes, and the plot script |
 | `rtl/` | Sequencer and its d_cosim wrapper |
 | `stilmon/` | Python measurements on simulation runs (the conversion bench's code and power) |
 | `tests/` | pytest tests, the sequencer testbench, planted faults |
 | `signoff/` | Sign-off configuration, locked limits, pending list |
-| `doc/` | Design review table and design notes |
+| `doc/` | Design review table, design notes, and the layout plots (`doc/img/`, made by `make images`) |
