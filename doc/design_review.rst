@@ -3,12 +3,13 @@ Design review findings
 
 The architecture plan was reviewed before design work by reviewers who had only
 the specification, the locked limits and the plan. They worked concrete cases
-by hand and ran no simulation. Every finding below was checked and fixed in the
-plan before the blocks were designed, and no limit was eased. A second reading
-of the plan raised two more cases (R2-1 and R2-2), handled the same way. The
-third revision (R3-1 to R3-4) followed a reading of the first circuit's
-netlists and of a conversion waveform at +90 nA and tt, and R3-5 came from the
-comparator's lag measurement on the drawn core.
+by hand and ran no simulation. Every finding of that review was checked and
+fixed in the plan before the blocks were designed, and no limit was eased. A
+second reading of the plan raised two more cases (R2-1 and R2-2), handled the
+same way. The third revision (R3-1 to R3-4) followed a reading of the first
+circuit's netlists and of a conversion waveform at +90 nA and tt. R3-5 came
+from the comparator's lag measurement and R3-6 from the first conversions on
+the drawn core. R3-6 is reduced but still above its plan budget.
 
 .. list-table::
    :header-rows: 1
@@ -74,10 +75,14 @@ comparator's lag measurement on the drawn core.
      - serious
      - The runs outside CI are ff 85 °C 1.62 V, ss 0 °C 1.98 V, ss 85 °C 1.62 V,
        ff 0 °C 1.98 V, and tt with the MIM at each corner.
-     - Each block's shortest bench was run once at the four crossings, and the
-       whole wake-up bench at tt with the MIM at each corner, as recorded in
-       the note on the corner crossings. The steering bench and the whole
-       conversion have not been run at the crossings yet.
+     - Each block's shortest bench and the whole conversion (−180, 0 and
+       +180 nA) were run once at the four crossings on the extracted core, and
+       the wake-up and a conversion at tt with the MIM at each corner, as
+       recorded in the note on the corner crossings. The comparator's falling
+       ramp case fails at ss, 85 °C and 1.62 V. Row
+       ``comp_ramp_errors_temperature`` holds that case and ff at 0 °C and
+       1.98 V in CI, and stands in ``signoff/pending``. The steering bench was
+       not run at the crossings.
    * - DR-8
      - 20 µm² matched devices gave mean plus 3σ of 13.2 to 13.9 nA for
        Iup − Idn against 12.5 nA.
@@ -161,3 +166,14 @@ comparator's lag measurement on the drawn core.
        24 µm.
      - Rows ``comp_lag`` (the larger of the rising and falling lags) and
        ``comp_ramp_errors``. The notes on the comparator lag.
+   * - R3-6
+     - On the extracted cell the switch gate lines coupled about 1 fF into the
+       mirror and sink nodes above the switches, which moved −1.15 fC a swap
+       into OUT and put the code at 0 nA and tt 3 LSB low.
+     - serious
+     - A VSSA line screens the sink node's track from the gate runs, and the
+       gate links keep more distance from the switch sources. The steering
+       bench gave −0.41 fC a swap after the change, still above the plan's
+       0.15 fC, and the code at 0 nA came to 127.
+     - Rows ``code_typical`` and ``code_corners`` on the extracted cell. The
+       note on the cell steering charge after extraction.

@@ -66,18 +66,20 @@ Extracted wiring on the sensitive nets, from the run before XS3 was widened (the
 
 ### Decision bench
 
-comp_decision was run on the extracted comparator and on the schematic with `signoff sim build/comp/decision.toml comp_decision --corner C --out build/comp/decision_C -j 1` (and `--schematic`). The configuration is signoff/stilmon_comp.toml with the bench comp_decision in place of comp_wakeup, no rows, and stilmon_comp_switch listed as a cell from the stage schematic, because the bench's leakage fixture instantiates the switch on its own and the flat extracted netlist does not define it.
+The decision bench runs on the extracted comparator in `signoff run signoff/stilmon.toml`. With the XS3 sink at 24 um, in the run of 2026-12-24 on commit 7882fe6's tree (`signoff run signoff/stilmon.toml -j 5`):
 
-| Figure | tt extracted | tt schematic | ss_cold extracted | ss_cold schematic | ff_hot extracted | ff_hot schematic | Limit |
-|---|---|---|---|---|---|---|---|
-| offset_mv | 0.117 | -0.008 | 0.439 | 0.220 | 0.168 | 0.003 | ±1 |
-| ramp_errors | 0 | 0 | 1 | 0 | 0 | 0 | 0 |
-| lag_clocks | 0.325 | 0.266 | 0.338 | 0.268 | 0.344 | 0.281 | 0.5 |
-| decision_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| offset_mv | −0.27 | −0.21 | −0.16 | ±1 |
+| ramp_errors | 0 | 0 | 0 | 0 |
+| lag_rise_clocks | 0.307 | 0.318 | 0.319 | |
+| lag_fall_clocks | 0.314 | 0.342 | 0.324 | |
+| lag_clocks | 0.314 | 0.342 | 0.324 | 0.5 |
+| decision_errors | 0 | 0 | 0 | 0 |
 
-The extracted comparator misses ramp_errors at ss_cold, where the falling ramp is decided wrongly (see Comparator lag after extraction).
+Before XS3 was widened (12 um), the falling ramp at ss_cold was decided wrongly on the extracted netlist (see Comparator lag after extraction). At ss, 85 C and 1.62 V, a corner crossing, the falling ramp is still decided wrongly (see Runs at the corner crossings).
 
 ## Open points
 
-- The falling-ramp case at ss_cold fails on the extracted netlist by about 0.010 clock of lag (see Comparator lag after extraction).
+- The falling-ramp case fails at ss, 85 C and 1.62 V (see Runs at the corner crossings).
 - The schematic keeps the single-finger junction areas of the sinks (ad and as of 0.29 um times the width). The drawn sinks share their drains between fingers and have less drain area, which the extracted netlist carries. LVS does not compare junction areas.
