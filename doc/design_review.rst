@@ -76,9 +76,9 @@ the drawn core. R3-6 is reduced but still above its plan budget.
      - The runs outside CI are ff 85 °C 1.62 V, ss 0 °C 1.98 V, ss 85 °C 1.62 V,
        ff 0 °C 1.98 V, and tt with the MIM at each corner.
      - Each block's shortest bench and the whole conversion (−180, 0 and
-       +180 nA) were run once at the four crossings on the extracted core, and
-       the wake-up and a conversion at tt with the MIM at each corner, as
-       recorded in the note on the corner crossings. The comparator's falling
+       +180 nA) were run once at the four crossings on the extracted core, as
+       recorded in the note on the corner crossings. Two of the twelve
+       conversions and three of the four MIM runs did not finish. The comparator's falling
        ramp case fails at ss, 85 °C and 1.62 V. Row
        ``comp_ramp_errors_temperature`` holds that case and ff at 0 °C and
        1.98 V in CI, and stands in ``signoff/pending``. The steering bench was

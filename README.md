@@ -53,7 +53,7 @@ The cell's up and sink mirrors are two common-centroid arrays (ABBA between dumm
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/stilmon.toml -j 5` on 2026-12-24, on the tree of the commit that added the layouts, which ended in SIGNOFF OPEN with only the model and logic rows open. Every figure of the transistor rows is simulated with the extracted bias, cell and comparator. The integrator, the top-level wiring, the stage copies that the stability bench opens and the benches' logic buffers were simulated from their schematics, which is why signoff's own table says "met on the schematic" for each row.
+The figures below come from the clean-clone run of `.ci/run` on commit 27dcc26 (2026-12-24), whose `signoff run signoff/stilmon.toml` ended in SIGNOFF OPEN with the model and logic rows and one project row open. Every figure of the transistor rows is simulated with the extracted bias, cell and comparator. The integrator, the top-level wiring, the stage copies that the stability bench opens and the benches' logic buffers are simulated from their schematics, which is why signoff's own table says "met on the schematic" for each row.
 
 | Row | Limit | Result | Worst case |
 |---|---|---|---|
@@ -69,11 +69,11 @@ The figures below come from one run of `signoff run signoff/stilmon.toml -j 5` o
 | Wrong ramp decisions (project row) | 0 | 0 | |
 | Model SNDR, model against transistors, logic rows | | not measured | model, logic bench and flow not built |
 
-The block configurations, run on their own with `signoff run signoff/stilmon_CELL.toml` on the same tree, ended in SIGNOFF PASS: VBN current 100.2 nA (95 to 105), smallest trim step 1.049 % (at least 0.9), comparator settling 347 to 589 ns (at most 1000).
+The block configurations, run on their own with `signoff run signoff/stilmon_CELL.toml` in the same CI run, ended in SIGNOFF PASS: VBN current 100.2 nA (95 to 105), smallest trim step 1.049 % (at least 0.9), comparator settling 347 to 589 ns (at most 1000).
 
 The comparator's ramp decisions were also run at each corner with the temperature at 0 °C and 85 °C (a project row, `comp_ramp_errors_temperature`). At ss, 85 °C and 1.62 V the falling ramp is decided wrongly, which `signoff/pending` lists; the note on the corner crossings has the runs outside CI at the four corner crossings and the MIM corners, and the note on overrange the conversions at ±250 nA and after them.
 
-One conversion on the extracted core took 15 to 25 CPU minutes with the bench as it was, and the bench now sets ngspice's truncation tolerance and relative tolerance and drives the sequencer's clock directly, which leaves every code at the five typical inputs unchanged (see the note on the conversion bench run time).
+One conversion on the extracted core took 15 to 25 CPU minutes on a loaded machine with the bench as it was, and the bench now sets ngspice's truncation tolerance and relative tolerance and drives the sequencer's clock directly, which leaves every code at the five typical inputs unchanged. A conversion on the extracted core still takes 14 to 19 CPU minutes against the budget of 5 (see the note on the conversion bench run time). In CI the eleven conversions run in two waves on 8 cores, and the whole `.ci/run` of 27dcc26 took 30.4 minutes (1826 s), just over the 30 minutes that CI aims at.
 
 Open items are listed in `signoff/pending`: the real-number model and its two rows, the logic bench and the flow, the datasheet, the model's planted fault, and the ramp decision at ss, 85 °C and 1.62 V. Known weaknesses are kept in the design notes, chiefly that the cell still moves 0.41 fC a swap after extraction (about 1 LSB at mid code), that it takes 5 to 7 µs to recover its currents after OUT has sat at a rail, and that the bias has no start-up aid.
 

@@ -66,7 +66,7 @@ Extracted wiring on the sensitive nets, from the run before XS3 was widened (the
 
 ### Decision bench
 
-The decision bench runs on the extracted comparator in `signoff run signoff/stilmon.toml`. With the XS3 sink at 24 um, in the run of 2026-12-24 on commit 7882fe6's tree (`signoff run signoff/stilmon.toml -j 5`):
+The decision bench runs on the extracted comparator in `signoff run signoff/stilmon.toml`. With the XS3 sink at 24 um, in the clean-clone `.ci/run` of commit 27dcc26:
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|

@@ -31,3 +31,9 @@ The residue moves by a few tenths of a millivolt between settings, against 3.1 m
 | After, extracted core | 13 | 70 | 127 | 185 | 243 |
 
 Both rows were run on the same drawn core at tt, the first with `signoff sim` on a copy of the configuration that names the earlier bench, the second in `signoff run signoff/stilmon.toml -j 5`.
+
+## Full conversions
+
+In the clean-clone `.ci/run` of commit 27dcc26, with eight conversions at once on eight cores and nothing else running, the conversions at tt took 869 s (+180 nA), 887 s (−180 nA), 1001 s (−90 nA), 1022 s (+90 nA) and 1130 s (0 nA) from the start of ngspice to its last output, and those at ss_cold 847 to 1145 s. Each ran on one core, so these are close to CPU time. The conversion at 0 nA has the most swaps and is the slowest.
+
+**Open.** One conversion on the extracted core still takes 14 to 19 CPU minutes, against the budget of 5. The settings above gave a factor of about 2.4 on the first 160 us. What is left is mostly model evaluation on the edges of every clock, where the sequencer's outputs, the kit drivers and the cell's switches move together, so the next steps would be fewer devices switching on each edge in the bench, not looser tolerances. The mid-code conversions at tt and ss_cold came within about a minute of the bench's 20-minute limit in that CI run.

@@ -10,7 +10,7 @@
 |---|---|---|---|---|---|
 | Ideal | 12.8 | 70.4 | 128 | 185.6 | 243.2 |
 | Idle clock first, schematic (CI run of commit 44c7577) | 13 | 70 | 128 | 185 | 243 |
-| Idle clock last, schematic | 13 | see below | see below | 186 | 243 |
+| Idle clock last, schematic | 13 | not finished | not finished | 186 | 243 |
 | Idle clock last, extracted bias, cell and comparator | 13 | 70 | 127 | 185 | 243 |
 
-The schematic runs with the idle clock last were made with `signoff sim signoff/stilmon.toml conversion --corner tt --schematic` before the comparator sinks were widened to their final sizes. The extracted row is from `signoff run signoff/stilmon.toml -j 5` on the drawn core, in which the cell's remaining steering charge (−0.41 fC a swap, see Cell steering charge after extraction) takes about 1 LSB off the code at mid scale, where a window has the most swaps.
+The schematic runs with the idle clock last were made with `signoff sim signoff/stilmon.toml conversion --corner tt --schematic` with the bench as it was then, before the comparator sinks were widened to their final sizes, and the runs at −90 nA and 0 nA hit the bench's time limit on a loaded machine. The extracted row is from the clean-clone `.ci/run` of commit 27dcc26, in which the cell's remaining steering charge (−0.41 fC a swap, see Cell steering charge after extraction) takes about 1 LSB off the code at mid scale, where a window has the most swaps.
