@@ -158,33 +158,61 @@ let vbn_100ns_mv = 1000*max(abs(vbnr1 - vbnq), abs(vbnr2 - vbnq))
 echo "vbn_kick_mv = $&vbn_kick_mv"
 echo "vbn_100ns_mv = $&vbn_100ns_mv"
 
-* OFFSET BY BISECTION
+* OFFSET AND LAG BY BISECTION
 * Short trials of 12 clocks, two a run, the second one decides. Loop state is kept in shell
-* variables because every run opens a new plot.
+* variables because every run opens a new plot. With IN held still, the start level at which the
+* decision flips is the offset. With IN on a ramp it gives the time at which IN crossed the
+* offset, and the lag is how long before the strobe that was, in clocks. Rising and falling ramps
+* are found apart, because the stages slew on their sinks in one direction and on their pfets in
+* the other.
 alterparam P=12
 alterparam ntrial=2
-set lo = -4m
-set hi = 4m
-repeat 13
-  let mid = ($lo + $hi)/2
-  set midv = $&mid
-  alterparam od1 = $midv
-  alterparam od2 = $midv
-  reset
-  tran 1n 6u 0 5n
-  meas tran dsample find v(dout) at=5.875u
-  let up = dsample gt 0.8
-  let newhi = up*$midv + (1 - up)*$hi
-  let newlo = (1 - up)*$midv + up*$lo
-  set hi = $&newhi
-  set lo = $&newlo
+set pass = 0
+foreach slope 0 179.2n -179.2n
+  alterparam iramp = $slope
+  set lo = -4m
+  set hi = 4m
+  repeat 13
+    let mid = ($lo + $hi)/2
+    set midv = $&mid
+    alterparam od1 = $midv
+    alterparam od2 = $midv
+    reset
+    tran 1n 6u 0 5n
+    meas tran dsample find v(dout) at=5.875u
+    let up = dsample gt 0.8
+    let newhi = up*$midv + (1 - up)*$hi
+    let newlo = (1 - up)*$midv + up*$lo
+    set hi = $&newhi
+    set lo = $&newlo
+  end
+  let start_v = ($lo + $hi)/2
+  if $pass = 0
+    set offset = $&start_v
+  else
+    let lag = 1 - abs($offset - start_v)/1.4m
+    if $pass = 1
+      set lag_rise = $&lag
+    else
+      set lag_fall = $&lag
+    end
+  end
+  let pass_next = $pass + 1
+  set pass = $&pass_next
 end
-let offset_v = ($lo + $hi)/2
-let offset_mv = 1000*offset_v
+let offset_mv = 1000*$offset
 let offset_found = abs(offset_mv) lt 3.9
 echo "offset_found = $&offset_found"
 echo "offset_mv = $&offset_mv"
-set offset = $&offset_v
+let lag_rise_clocks = $lag_rise
+let lag_fall_clocks = $lag_fall
+let lag_clocks = lag_rise_clocks
+if lag_fall_clocks > lag_clocks
+  let lag_clocks = lag_fall_clocks
+end
+echo "lag_rise_clocks = $&lag_rise_clocks"
+echo "lag_fall_clocks = $&lag_fall_clocks"
+echo "lag_clocks = $&lag_clocks"
 
 * RAMP CASES
 * IN starts 0.9 mV below the trip point when AZ falls and ends 0.5 mV above it at the strobe, so a
@@ -211,47 +239,6 @@ meas tran dfall find v(dout) at=5.875u
 let ramp_errors = $rise_error + (dfall gt 0.8)
 echo "ramp_errors = $&ramp_errors"
 
-* LAG BY BISECTION
-* The start level at which the decision flips gives the time at which IN crossed the offset, and
-* the lag is how long before the strobe that was, in clocks. Rising and falling ramps are found
-* apart, because the stages slew on their sinks in one direction and on their pfets in the other.
-set first = 1
-foreach slope 179.2n -179.2n
-  alterparam iramp = $slope
-  set lo = -4m
-  set hi = 4m
-  repeat 13
-    let mid = ($lo + $hi)/2
-    set midv = $&mid
-    alterparam od1 = $midv
-    alterparam od2 = $midv
-    reset
-    tran 1n 6u 0 5n
-    meas tran dsample find v(dout) at=5.875u
-    let up = dsample gt 0.8
-    let newhi = up*$midv + (1 - up)*$hi
-    let newlo = (1 - up)*$midv + up*$lo
-    set hi = $&newhi
-    set lo = $&newlo
-  end
-  let start_v = ($lo + $hi)/2
-  let lag = 1 - abs($offset - start_v)/1.4m
-  if $first = 1
-    set lag_rise = $&lag
-  else
-    set lag_fall = $&lag
-  end
-  set first = 0
-end
-let lag_rise_clocks = $lag_rise
-let lag_fall_clocks = $lag_fall
-let lag_clocks = lag_rise_clocks
-if lag_fall_clocks > lag_clocks
-  let lag_clocks = lag_fall_clocks
-end
-echo "lag_rise_clocks = $&lag_rise_clocks"
-echo "lag_fall_clocks = $&lag_fall_clocks"
-echo "lag_clocks = $&lag_clocks"
 alterparam iramp = 0
 
 * HOLD AT 85 C
