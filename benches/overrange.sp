@@ -33,8 +33,11 @@ Vrest rest_control 0 pwl(0 1 49u 1 49.001u 0)
 * CLOCK, RESET AND TRIM
 * The clock drives only the co-simulated sequencer, so it enters the bridge
 * directly. A receiver cell here switched on both edges of every clock and
-* drove nothing analog.
-Vclk clock_in 0 pulse(0 {vlogic} 0 1n 1n 124n 250n)
+* drove nothing analog. The sequencer uses the rising edge alone, so the
+* clock falls slowly over the rest of the period: each corner of a pulse is
+* a breakpoint at which ngspice cuts the time step, and a sharp falling edge
+* cost a cascade of short steps in every clock.
+Vclk clock_in 0 pulse(0 {vlogic} 0 1n 247n 2n 250n)
 Vreset reset_source 0 pwl(0 0 50u 0 50.001u {vlogic})
 Rreset reset_source reset_pin 1k
 Xreset_receiver reset_pin 0 0 vlogic vlogic reset_in sky130_fd_sc_hd__buf_2
@@ -76,7 +79,9 @@ set num_threads=1
 set xtrtol=7
 option reltol=2e-3
 save vdda vdda#branch valid code0 code1 code2 code3 code4 code5 code6 code7 rst vrst
-tran 25n 1104u
+* Between the clock edges INT only integrates, so the step may grow to half a
+* clock; the truncation error control still sets it on every edge.
+tran 25n 1104u 0 125n
 let idda = -vdda#branch
 set wr_singlescale
 set wr_vecnames

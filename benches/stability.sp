@@ -69,7 +69,7 @@ cwa hold1a 0 3f
 lbrka hold1a g1a 1meg
 cinja g1a inja 1
 vinja inja 0 dc 0 ac 1
-xs1a vdda 0 vbn 0 g1a out1a stilmon_comp_stage wsink=16
+xs1a vdda 0 vbn 0 g1a out1a stilmon_comp_stage wsink=24
 xz1a vdda 0 hold1a out1a on 0 stilmon_comp_switch
 xc1a hold2a out1a sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 cp1a out1a 0 5f
@@ -85,7 +85,7 @@ xprpb plateb 0 refb vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 cpb plateb 0 35f
 xc0b hold1b plateb sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 cwb hold1b 0 3f
-xs1b vdda 0 vbn 0 hold1b out1b stilmon_comp_stage wsink=16
+xs1b vdda 0 vbn 0 hold1b out1b stilmon_comp_stage wsink=24
 xz1b vdda 0 hold1b out1b on 0 stilmon_comp_switch
 xc1b hold2b out1b sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 cp1b out1b 0 5f

@@ -485,7 +485,7 @@ def plate_switches(d, x0, y0, lift=1.2):
 # end (plate switches, coupling capacitor, three stages), the bias refresh
 # switches and the hold capacitors.
 
-SINKS = ((16, 2), (32, 4), (24, 4))   # XS1 to XS3 sink width and an even finger count
+SINKS = ((24, 2), (32, 4), (24, 4))   # XS1 to XS3 sink width and an even finger count
 CHANNEL = 4.5             # first track
 TRACKS = 15
 LEFT = -1.0               # ports on the left edge

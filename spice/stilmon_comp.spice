@@ -86,7 +86,7 @@ XCB3 VB3 VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, the latch input sta
 XC0 HOLD1 PLATE sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF sets switch-charge offset and kT/C
 
 * first stage
-XS1 VDDA VSSA VB1 HEADB HOLD1 OUT1 stilmon_comp_stage wsink=16 $ 1.6 uA, lag within a third of a clock
+XS1 VDDA VSSA VB1 HEADB HOLD1 OUT1 stilmon_comp_stage wsink=24 $ 2.4 uA, falling lag within a third of a clock at ss, 85 C, 1.62 V
 XZ1 VDDA VSSA HOLD1 OUT1 ZS ZSBL stilmon_comp_switch
 
 * interstage coupling
