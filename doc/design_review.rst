@@ -76,13 +76,13 @@ the drawn core. R3-6 is reduced but still above its plan budget.
      - The runs outside CI are ff 85 °C 1.62 V, ss 0 °C 1.98 V, ss 85 °C 1.62 V,
        ff 0 °C 1.98 V, and tt with the MIM at each corner.
      - Each block's shortest bench and the whole conversion (−180, 0 and
-       +180 nA) were run once at the four crossings on the extracted core, as
-       recorded in the note on the corner crossings. Two of the twelve
-       conversions and three of the four MIM runs did not finish. The comparator's falling
-       ramp case fails at ss, 85 °C and 1.62 V. Row
+       +180 nA) were run once at the four crossings on the extracted core, and
+       the wake-up and a conversion at 0 nA at tt with the MIM high and low,
+       as recorded in the note on the corner crossings (commit 0e2eaec). The
+       comparator's falling ramp case failed at ss, 85 °C and 1.62 V in the
+       first pass and was mended with a wider first stage. Row
        ``comp_ramp_errors_temperature`` holds that case and ff at 0 °C and
-       1.98 V in CI, and stands in ``signoff/pending``. The steering bench was
-       not run at the crossings.
+       1.98 V in CI. The steering bench was not run at the crossings.
    * - DR-8
      - 20 µm² matched devices gave mean plus 3σ of 13.2 to 13.9 nA for
        Iup − Idn against 12.5 nA.
@@ -173,7 +173,18 @@ the drawn core. R3-6 is reduced but still above its plan budget.
      - serious
      - A VSSA line screens the sink node's track from the gate runs, and the
        gate links keep more distance from the switch sources. The steering
-       bench gave −0.41 fC a swap after the change, still above the plan's
+       bench gives −0.34 fC a swap on the final layout, still above the plan's
        0.15 fC, and the code at 0 nA came to 127.
      - Rows ``code_typical`` and ``code_corners`` on the extracted cell. The
        note on the cell steering charge after extraction.
+   * - R3-7
+     - At the corner crossing ss, 85 °C, 1.62 V the extracted comparator's
+       falling lag was 0.368 clock, and the falling ramp case was decided
+       wrongly. The locked corners pair ss with cold, so no CI row saw it.
+     - serious
+     - The first stage's sink is 24 µm instead of 16 µm. The falling lag there
+       is 0.329 clock, and the offset stays within −0.25 to −0.02 mV at the
+       three corners at 0 °C, nominal and 85 °C.
+     - Row ``comp_ramp_errors_temperature`` (each corner at 0 °C and 85 °C).
+       The notes on the comparator's falling lag at ss, 85 °C and 1.62 V and
+       on the corner crossings.
