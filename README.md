@@ -53,29 +53,29 @@ The cell's up and sink mirrors are two common-centroid arrays (ABBA between dumm
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 27dcc26 (2026-12-24), whose `signoff run signoff/stilmon.toml` ended in SIGNOFF OPEN with the model and logic rows and one project row open. Every figure of the transistor rows is simulated with the extracted bias, cell and comparator. The integrator, the top-level wiring, the stage copies that the stability bench opens and the benches' logic buffers are simulated from their schematics, which is why signoff's own table says "met on the schematic" for each row.
+The figures below come from the clean-clone run of `.ci/run` on commit b7be29b (2026-12-24, 1423 s), whose `signoff run signoff/stilmon.toml` ended in SIGNOFF OPEN with only the model and logic rows open. Every figure of the transistor rows is simulated with the extracted bias, cell and comparator. The integrator, the top-level wiring, the stage copies that the stability bench opens and the benches' logic buffers are simulated from their schematics, which is why signoff's own table says "met on the schematic" for each row.
 
 | Row | Limit | Result | Worst case |
 |---|---|---|---|
 | Code error at −180, −90, 0, 90, 180 nA, tt | ±2 LSB | −1.0 to +0.2 LSB (codes 13, 70, 127, 185, 243) | 0 nA |
-| Code error at −180, 0, 180 nA, every corner | ±4 LSB | −1.0 to +1.2 LSB | ff_hot, −180 nA |
+| Code error at −180, 0, 180 nA, every corner | ±4 LSB | −1.0 to +1.2 LSB (ss_cold 13, 128, 244; ff_hot 14, 128, 244) | ff_hot, −180 nA |
 | Iup − Idn, 30 fixed-seed samples, tt, mean ± 3σ | ±12.5 nA | −7.96 to +9.10 nA | |
-| Analog power with the reference branch, tt, 0 nA | 4 µW | 3.15 µW | |
-| Phase margin, every loop | 60° | 66.0° to 113.2° | reset buffer with RST low, tt |
-| Wake-up settling, reset buffer and comparator | 1000 ns | 296 to 933 ns | INT after a 0.8 V step, ss_cold |
+| Analog power with the reference branch, tt, 0 nA | 4 µW | 3.21 µW | |
+| Phase margin, every loop | 60° | 66.0° to 116.2° | reset buffer with RST low, tt |
+| Wake-up settling, reset buffer and comparator | 1000 ns | 281 to 933 ns | INT after a 0.8 V step, ss_cold |
 | Trim step between adjacent codes (project row) | 0.5 % to 1.5 % | 1.05 % to 1.12 % | |
 | Trim span against mid code (project row) | ≤ −7 % and ≥ +7 % | −8.43 % and +7.43 % | ss_cold |
-| Comparator lag (project row) | 0.5 clock | 0.31 to 0.34 clock | ss_cold |
-| Wrong ramp decisions (project row) | 0 | 0 | |
+| Comparator lag (project row) | 0.5 clock | 0.27 to 0.31 clock | ss_cold |
+| Wrong ramp decisions, at each corner and at each corner at 0 °C and 85 °C (project rows) | 0 | 0 | |
 | Model SNDR, model against transistors, logic rows | | not measured | model, logic bench and flow not built |
 
-The block configurations, run on their own with `signoff run signoff/stilmon_CELL.toml` in the same CI run, ended in SIGNOFF PASS: VBN current 100.2 nA (95 to 105), smallest trim step 1.049 % (at least 0.9), comparator settling 347 to 589 ns (at most 1000).
+The block configurations, run on their own with `signoff run signoff/stilmon_CELL.toml` in the same CI run, ended in SIGNOFF PASS: VBN current 100.2 nA (95 to 105), smallest trim step 1.049 % (at least 0.9), comparator settling 261 to 524 ns (at most 1000).
 
-The comparator's ramp decisions were also run at each corner with the temperature at 0 °C and 85 °C (a project row, `comp_ramp_errors_temperature`). At ss, 85 °C and 1.62 V the falling ramp is decided wrongly, which `signoff/pending` lists; the note on the corner crossings has the runs outside CI at the four corner crossings and the MIM corners, and the note on overrange the conversions at ±250 nA and after them.
+Outside CI, on the tree of commit 0e2eaec, the conversions at the four corner crossings read within 1 LSB of the ideal and the comparator made no wrong decision there (see the note on the corner crossings), and the converter clipped to 255 and 0 at ±250 nA at tt and ff_hot and read +90 nA as 186 (ideal 185.6) right after either, as after a conversion at +90 nA (see the note on overrange).
 
-One conversion on the extracted core took 15 to 25 CPU minutes on a loaded machine with the bench as it was, and the bench now sets ngspice's truncation tolerance and relative tolerance and drives the sequencer's clock directly, which leaves every code at the five typical inputs unchanged. A conversion on the extracted core still takes 14 to 19 CPU minutes against the budget of 5 (see the note on the conversion bench run time). In CI the eleven conversions run in two waves on 8 cores, and the whole `.ci/run` of 27dcc26 took 30.4 minutes (1826 s), just over the 30 minutes that CI aims at.
+One conversion on the extracted core takes 7.0 to 9.8 CPU minutes at tt, against the budget of 5 (see the note on the conversion bench run time). The bench sets ngspice's truncation and relative tolerances, lets the clock fall slowly so that its falling edge sets no breakpoint near the sequencer's edges, and allows steps of up to half a clock, which leaves every code at the five typical inputs unchanged. In CI the eleven conversions took 431 to 865 s each, eight at once on 8 cores.
 
-Open items are listed in `signoff/pending`: the real-number model and its two rows, the logic bench and the flow, the datasheet, the model's planted fault, and the ramp decision at ss, 85 °C and 1.62 V. Known weaknesses are kept in the design notes, chiefly that the cell still moves 0.41 fC a swap after extraction (about 1 LSB at mid code), that it takes 5 to 7 µs to recover its currents after OUT has sat at a rail, and that the bias has no start-up aid.
+Open items are listed in `signoff/pending`: the real-number model and its two rows, the logic bench and the flow, the datasheet, and the model's planted fault. Known weaknesses are kept in the design notes, chiefly that the cell still moves 0.34 fC a swap after extraction (about 1 LSB at mid code), that it takes 5 to 7 µs to recover its currents after OUT has sat at a rail, and that the bias has no start-up aid.
 
 ## Sign-off
 

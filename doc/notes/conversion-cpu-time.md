@@ -72,6 +72,6 @@ The second and third rows come from five `signoff sim signoff/stilmon.toml conve
 
 ## Full conversions
 
-In the clean-clone `.ci/run` of commit 27dcc26, with eight conversions at once on eight cores and nothing else running, the conversions at tt took 869 s (+180 nA), 887 s (−180 nA), 1001 s (−90 nA), 1022 s (+90 nA) and 1130 s (0 nA) from the start of ngspice to its last output, and those at ss_cold 847 to 1145 s. Each ran on one core, so these are close to CPU time. The conversion at 0 nA has the most swaps and is the slowest. With the bench of commit 0e2eaec one conversion at tt takes 7.0 to 9.8 CPU minutes (table above).
+In the clean-clone `.ci/run` of commit 27dcc26, with eight conversions at once on eight cores and nothing else running, the conversions at tt took 869 s (+180 nA), 887 s (−180 nA), 1001 s (−90 nA), 1022 s (+90 nA) and 1130 s (0 nA) from the start of ngspice to its last output, and those at ss_cold 847 to 1145 s. Each ran on one core, so these are close to CPU time. The conversion at 0 nA has the most swaps and is the slowest. With the bench of commit 0e2eaec one conversion at tt takes 7.0 to 9.8 CPU minutes (table above). In the clean-clone `.ci/run` of commit b7be29b, eight at once on eight cores, the eleven conversions took 431 to 865 s from the start of ngspice to its data file (tt 458 to 779 s, ss_cold 431 to 683 s, ff_hot 611 to 865 s), and the whole `.ci/run` 1423 s.
 
 **Open.** One conversion on the extracted core still takes 7 to 10 CPU minutes, against the budget of 5. What is left is mostly model evaluation on the rising edge of every clock, where the sequencer's outputs, the kit drivers and the cell's switches move together: 25 of the 29 points of a mid-code clock fall in its first 20 ns (a time-point dump of the first 80 us). Not tried yet: the reset buffer's 20 NMOS and 10 PMOS output units in the schematic integrator could be simulated as one device each with a multiplier (28 of the 335 transistors the simulator evaluates), which changes no electrical figure.
