@@ -14,7 +14,14 @@ Rref iref 0 100G
 * unlike an ideal source, which drives VBP many volts negative while VDDA ramps.
 Dref 0 iref reference_compliance
 .model reference_compliance d(is=1e-15)
-Isensor sense_mid int {iin}
+* The bench runs `conversions` conversions back to back, and the post script
+* reads the last. With two, the first reads iin_before and the second iin: the
+* input steps at the end of the first conversion, 2104 clocks after the reset
+* is released (the overrange runs outside CI).
+.param conversions=1
+.param iin_before={iin}
+.csparam conversions={conversions}
+Isensor sense_mid int pwl(0 {iin_before} 576u {iin_before} 576.001u {iin})
 Rsensor int sense_mid 100Meg
 Csensor int sense_mid 2p
 
@@ -79,7 +86,9 @@ option reltol=2e-3
 save vdda vdda#branch valid code0 code1 code2 code3 code4 code5 code6 code7 rst vrst
 * Between the clock edges INT only integrates, so the step may grow to half a
 * clock; the truncation error control still sets it on every edge.
-tran 25n 578u 0 125n
+* 50 us of start-up, 526 us a conversion and 2 us to read the last code
+let tstop = 52u + conversions*526u
+tran 25n $&tstop 0 125n
 let idda = -vdda#branch
 set wr_singlescale
 set wr_vecnames

@@ -2,15 +2,15 @@
 
 * ENABLE
 XME1 ENB BUF_EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum inverters
-XME2 ENB BUF_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XME3 EN ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XME4 EN ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XME2 ENB BUF_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the NMOS width for a balanced edge
+XME3 EN ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverters
+XME4 EN ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the NMOS width for a balanced edge
 * OFFD rises tens of ns after BUF_EN falls and drops at once when it rises.
 XME5 OFFD EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ fast release at wake-up
 XME6 OFFD EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ starved, sets the clamp delay
 XCE1 OFFD VSSA sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ about 40 fF of delay
 XME7 OFFDB OFFD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum inverter
-XME8 OFFDB OFFD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XME8 OFFDB OFFD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the NMOS width for a balanced edge
 
 * BIAS
 * The VBN mirror is switched at its drain so that VBN sees no source swing.
@@ -19,10 +19,10 @@ XMB2 PB EN NBIAS VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * BOOST (RST) adds 0.19 uA while INT hangs on VRST, which puts the current where the 32 pF load is.
 XMB7 NBOOST VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38  $ 0.19 uA at 100 nA/um
 XMB8 NBOOSTE BOOST NBOOST VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drain switches
-XMB9 PB EN NBOOSTE VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB9 PB EN NBOOSTE VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch
 XMB3 PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, so PB reaches its level fast
-XMB4 DA PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB5 DB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB4 DA PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feed, equal to XMB3
+XMB5 DB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feed, equal to XMB3
 * The feeds fade out over tens of ns, and the loop keeps VRST in place while they do.
 XMB6 PB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak release
 * ENB falls at wake-up and throws PB most of the way to its level, which saves about 50 ns.
@@ -32,17 +32,17 @@ Cp_cb1 ENB VSSA 2f  $ bottom-plate estimate of XCB1
 * SINK SIDE FVF
 XMA1 DA VMID SA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ follower, one unit, 0.26 uA in reset
 XMA20 PA INM SA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ three units, 0.8 uA in reset, small to keep the VMID gate charge low
-XMA21 PA INM SA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA22 PA INM SA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA21 PA INM SA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit as XMA20
+XMA22 PA INM SA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit as XMA20
 XMA3 SA DA TA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ shunt, sinks the slewing current
 
 * SOURCE SIDE FVF
 * Mirror image of the sink side, with the follower on INM.
-XMA4 DB INM SB VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA50 QB VMID SB VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA51 QB VMID SB VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA52 QB VMID SB VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA6 SB DB TB VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMA4 DB INM SB VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower, mirror of XMA1
+XMA50 QB VMID SB VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit, mirror of XMA20
+XMA51 QB VMID SB VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit, mirror of XMA20
+XMA52 QB VMID SB VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit, mirror of XMA20
+XMA6 SB DB TB VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ shunt, mirror of XMA3
 
 * VMID KICK COMPENSATION
 * The input units pull charge out of VMID when SA and SB drop at wake-up. EN rises on the same
@@ -51,53 +51,53 @@ XMQ1 VMID EN VMID VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * SINK MIRRORS
 XMC10 PA PA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS units
-XMC11 PA PA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC11 PA PA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS unit as XMC10
 XMC2 NA PA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half, 0.4 uA in reset
 XMC3 NA NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ short output mirrors keep their poles well above the 3 MHz crossover
 XMN0 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ ratio 20, 9 uA in reset and 2.3 uA with RST low
-XMN1 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN2 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN3 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN4 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN5 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN6 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN7 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN8 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN9 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN10 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN11 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN12 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN13 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN14 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN15 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN16 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN17 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN18 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN19 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN1 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
+XMN2 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
+XMN3 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
+XMN4 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
+XMN5 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
+XMN6 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
+XMN7 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
+XMN8 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
+XMN9 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
+XMN10 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
+XMN11 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
+XMN12 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
+XMN13 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
+XMN14 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
+XMN15 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
+XMN16 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
+XMN17 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
+XMN18 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
+XMN19 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
 
 * SOURCE MIRROR
 * One diode unit per ten output units, same unit as the sink side.
-XMC4 QB QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC4 QB QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit, one per ten output units
 XMP0 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ ratio 10
-XMP1 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP2 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP3 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP4 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP5 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP6 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP7 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP8 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP9 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit as XMP0
+XMP2 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit as XMP0
+XMP3 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit as XMP0
+XMP4 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit as XMP0
+XMP5 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit as XMP0
+XMP6 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit as XMP0
+XMP7 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit as XMP0
+XMP8 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit as XMP0
+XMP9 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit as XMP0
 
 * OFF CLAMPS
 * Every stage is cut on the same OFFD edge so that neither output device outlives the other.
 * The shunt sources open so that SA and SB float up and the input units turn off. The gate clamps
 * are minimum size because they only hold nodes that no longer carry current.
 XMK1 TA OFFDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ source switch, a few mV at idle
-XMK2 TB OFFDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMK3 NA OFFD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMK4 PA OFFDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMK5 QB OFFDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMK2 TB OFFDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source switch, as XMK1
+XMK3 NA OFFD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate clamp, minimum
+XMK4 PA OFFDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate clamp, minimum
+XMK5 QB OFFDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate clamp, minimum
 
 * OUTPUT RESERVOIR
 * Sets the loop bandwidth when only the comparator plate is on VRST, and holds VRST at power-down.
@@ -131,15 +131,15 @@ Cw_out OUT VSSA 10f
 * DRIVE
 * Long channels keep the drivers from leaking at ff and 85 C while RST is low.
 XMD1 RSTB RST VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ drives 128 um of PMOS and the next inverters
-XMD2 RSTB RST VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMD2 RSTB RST VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twice the NMOS width for a balanced edge
 XMD3 RSTD RSTB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ drives 128 um of NMOS
-XMD4 RSTD RSTB VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMD4 RSTD RSTB VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twice the NMOS width for a balanced edge
 * The dummy gates switch after both main gates, so the dummies take their
 * charge only once the main devices are off.
 XMD5 DN RSTD VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ dummies need only half the drive
-XMD6 DN RSTD VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMD7 DP DN VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMD8 DP DN VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMD6 DN RSTD VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the NMOS width for a balanced edge
+XMD7 DP DN VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dummies need only half the drive
+XMD8 DP DN VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the NMOS width for a balanced edge
 
 * TRANSMISSION GATE
 * The PMOS is nearly off at mid-rail at ss and 1.62 V, so the NMOS alone sets the on-resistance there.
@@ -150,7 +150,7 @@ XMS2 INT RSTB VRST VDDA sky130_fd_pr__pfet_01v8 w=128 l=0.15 ad=37.12 as=37.12 p
 * Devices shorted on INT cancel the main devices' overlap charge and their share of channel charge.
 * The PMOS dummy is 3/4 of the main width, because the main PMOS turns off early in the RSTB edge
 * and sends most of its channel charge to INT.
-XMS3 INT DN INT VSSA sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMS3 INT DN INT VSSA sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ half the main NMOS width, one side of its channel charge
 XMS4 INT DP INT VDDA sky130_fd_pr__pfet_01v8 w=96 l=0.15 ad=27.84 as=27.84 pd=192.58 ps=192.58  $ wider than half, see below
 
 * WIRE ESTIMATES

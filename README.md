@@ -73,7 +73,7 @@ The block configurations, run on their own with `signoff run signoff/stilmon_CEL
 
 Outside CI, on the tree of commit 0e2eaec, the conversions at the four corner crossings read within 1 LSB of the ideal and the comparator made no wrong decision there (see the note on the corner crossings), and the converter clipped to 255 and 0 at ±250 nA at tt and ff_hot and read +90 nA as 186 (ideal 185.6) right after either, as after a conversion at +90 nA (see the note on overrange).
 
-One conversion on the extracted core takes 7.0 to 9.8 CPU minutes at tt, against the budget of 5 (see the note on the conversion bench run time). The bench sets ngspice's truncation and relative tolerances, lets the clock fall slowly so that its falling edge sets no breakpoint near the sequencer's edges, and allows steps of up to half a clock, which leaves every code at the five typical inputs unchanged. In CI the eleven conversions took 431 to 865 s each, eight at once on 8 cores.
+One conversion on the extracted core takes 7.0 to 9.8 CPU minutes at tt (five `signoff sim` runs on commit 0e2eaec), against the budget of 5 (see the note on the conversion bench run time). The bench sets ngspice's truncation and relative tolerances, lets the clock fall slowly so that its falling edge sets no breakpoint near the sequencer's edges, and allows steps of up to half a clock, which leaves every code at the five typical inputs unchanged. In CI the eleven conversions took 431 to 865 s each, eight at once on 8 cores.
 
 Open items are listed in `signoff/pending`: the real-number model and its two rows, the logic bench and the flow, the datasheet, and the model's planted fault. Known weaknesses are kept in the design notes, chiefly that the cell still moves 0.34 fC a swap after extraction (about 1 LSB at mid code), that it takes 5 to 7 µs to recover its currents after OUT has sat at a rail, and that the bias has no start-up aid.
 

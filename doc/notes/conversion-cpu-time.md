@@ -10,7 +10,7 @@
 
 **Fix.** The control section sets `xtrtol=7`, which restores the analog default, and `reltol=2e-3`, and the clock drives the bridge directly. A larger maximum step (100 ns) and the KLU solver gave no gain, and Gear integration was slower.
 
-**Second fix.** Every corner of a pulse source is a breakpoint, and after each breakpoint ngspice cuts the step to a tenth of the distance to the next one and lets it grow again by about a factor of two a point. The clock's sharp falling edge therefore cost about ten points in every clock while nothing analog moved, since the sequencer uses the rising edge alone. The clock now rises in 1 ns, stays high for 2 ns and falls over the remaining 247 ns, so its only corners sit at the rising edge and at the sequencer's output edges, which follow 2 ns later. With the falling edge gone the largest step between edges could grow, and `tran` now allows 125 ns. The overrange bench has the same clock and step.
+**Second fix.** Every corner of a pulse source is a breakpoint, and after each breakpoint ngspice cuts the step to a tenth of the distance to the next one and lets it grow again by about a factor of two a point. The clock's sharp falling edge therefore cost about ten points in every clock while nothing analog moved, since the sequencer uses the rising edge alone. The clock now rises in 1 ns, stays high for 2 ns and falls over the remaining 247 ns, so its only corners sit at the rising edge and at the sequencer's output edges, which follow 2 ns later. With the falling edge gone the largest step between edges could grow, and `tran` now allows 125 ns. The overrange runs use the same deck.
 
 ## Short runs
 

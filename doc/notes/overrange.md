@@ -2,7 +2,7 @@
 
 A leakage replica can run past full scale when the core is hot, so the converter must clip without wrapping, and the next conversion must read correctly once the input is back in range. A large positive input drives INT towards VDDA in the first trials, where the up source is the first to lose compliance, and a large negative one drives it towards VSSA, where the sink does. After OUT has sat at a rail the cell takes 5 to 7 us to recover its currents (see Cell rail recovery).
 
-These runs were made outside CI with `make overrange` (`benches/outside_ci.sh overrange`, configuration `benches/outside_ci.toml`) on the extracted bias, cell and comparator of commit 0e2eaec (2026-12-24). The conversions at ±250 nA use the conversion bench. The bench `overrange` runs two conversions back to back and steps the input at the end of the first (576 us), and its figures are those of the second conversion.
+These runs were made outside CI with `make overrange` (`benches/outside_ci.sh overrange`, configuration `benches/outside_ci.toml`) on the extracted bias, cell and comparator of commit 0e2eaec (2026-12-24). The conversions at ±250 nA use the conversion bench. The bench `overrange` is the conversion bench with `conversions=2`: it runs two conversions back to back, steps the input from `iin_before` to `iin` at the end of the first (576 us), and its figures are those of the second conversion. (Until commit 83ec8c5 it was a copy of the conversion bench in its own deck; the merged deck, run again at tt for +90 nA after −250 nA, gave the same code and power.)
 
 | Case | tt | ff_hot |
 |---|---|---|
