@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUTS := $(patsubst layout/%.py,$(BUILD)/gds/%.gds,$(wildcard layout/stilmon_*.py))
 IMAGES := $(patsubst $(BUILD)/gds/%.gds,doc/img/%.png,$(LAYOUTS))
 
-.PHONY: all cosim layout images lint test signoff check sim crossings overrange clean
+.PHONY: all cosim layout images lint test signoff check sim crossings overrange model-records plots clean
 
 all: cosim layout
 
@@ -60,6 +60,16 @@ sim: cosim layout
 # runs outside CI, recorded in doc/notes/crossings.md and doc/notes/overrange.md
 crossings overrange: cosim layout
 	benches/outside_ci.sh $@
+
+# linearity and long spectra on the model at each corner, recorded in
+# doc/notes/model-records.md; the tables for the datasheet go to doc/data
+model-records: cosim layout
+	benches/outside_ci.sh model
+	$(PYTHON) -m stilmon.records model build/model doc/data
+
+# datasheet plots from the recorded tables (needs matplotlib)
+plots:
+	$(PYTHON) -m stilmon.plots doc/data doc/img
 
 clean:
 	rm -rf $(BUILD)

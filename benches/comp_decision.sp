@@ -10,6 +10,10 @@ stilmon_comp decision, offset, kickback, current and hold leakage
 .param vmid={vdd/2}
 .param od1=1m od2=-1m od3=0.5m od4=-0.5m od5=0.8 od6=-0.8
 .param iramp=0
+* With full=0 only the offset, lag and ramp cases run (the model's figures and
+* the temperature rows).
+.param full=1
+.csparam full={full}
 
 * SUPPLIES
 vdd vdda 0 {vdd}
@@ -77,6 +81,8 @@ xleak vdda 0 lkhold lkout lkon lkonb stilmon_comp_switch
 .control
 set num_threads=1
 save v(dout) v(in) v(vbn) i(vdd) v(vdda) v(xdut.hold1) v(xdut.hold2) v(xdut.out1) v(xdut.out2) v(xdut.out3) v(xdut.plate) v(ref)
+
+if full > 0.5
 
 * DECISIONS
 * Kickback is the move of IN from just before AZ falls to the middle of the LATCH clock. The small
@@ -157,6 +163,8 @@ let vbn_kick_mv = 1000*max(vbnmax - vbnq, vbnq - vbnmin)
 let vbn_100ns_mv = 1000*max(abs(vbnr1 - vbnq), abs(vbnr2 - vbnq))
 echo "vbn_kick_mv = $&vbn_kick_mv"
 echo "vbn_100ns_mv = $&vbn_100ns_mv"
+
+end
 
 * OFFSET AND LAG BY BISECTION
 * Short trials of 12 clocks, two a run, the second one decides. Loop state is kept in shell
@@ -241,6 +249,8 @@ echo "ramp_errors = $&ramp_errors"
 
 alterparam iramp = 0
 
+if full > 0.5
+
 * HOLD AT 85 C
 * Drift of the first stage's held input over 500 ns, from the leakage of its open switch with the
 * stage output at either rail, on 1 pF of coupling capacitance and the bottom-plate estimate.
@@ -260,5 +270,7 @@ let hold_drift_mv = 1000*max($ileak0, ileak)*500n/1.033p
 let hold_leak_pa = 1e12*max($ileak0, ileak)
 echo "hold_leak_pa = $&hold_leak_pa"
 echo "hold_drift_mv = $&hold_drift_mv"
+
+end
 .endc
 .end

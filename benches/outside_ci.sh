@@ -35,9 +35,17 @@ jobs_overrange() {
   done
 }
 
+jobs_model() {
+  for corner in tt ss_cold ff_hot; do
+    echo "model_linearity $corner -"
+    echo "model_spectrum $corner -"
+  done
+}
+
 case "$runs" in
   crossings) jobs_crossings ;;
   overrange) jobs_overrange ;;
+  model) jobs_model ;;
   *) echo "unknown set of runs: $runs"; exit 2 ;;
 esac > "$out/jobs.txt"
 
@@ -61,10 +69,14 @@ export config out
 xargs -P "$jobs" -L 1 bash -c 'run_one "$0" "$1" "$2"' < "$out/jobs.txt"
 
 # SUMMARY
+{
+  echo "date $(date -u +%Y-%m-%dT%H:%MZ)"
+  echo "commit $(git rev-parse --short HEAD)$(git diff --quiet HEAD || echo ' with uncommitted changes')"
+} > "$out/summary.txt"
 for log in "$out"/*.log; do
   echo "== $(basename "$log" .log)"
   grep -v '^Not a sign-off' "$log"
-done > "$out/summary.txt"
+done >> "$out/summary.txt"
 sort "$out/status.txt"
 if grep -qv ' exit 0$' "$out/status.txt"; then
   echo "some runs failed, see $out/summary.txt"

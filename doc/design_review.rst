@@ -9,7 +9,12 @@ second reading of the plan raised two more cases (R2-1 and R2-2), handled the
 same way. The third revision (R3-1 to R3-4) followed a reading of the first
 circuit's netlists and of a conversion waveform at +90 nA and tt. R3-5 came
 from the comparator's lag measurement and R3-6 from the first conversions on
-the drawn core. R3-6 is reduced but still above its plan budget.
+the drawn core. R3-6 is reduced but still above its plan budget. The
+real-number model, its characterisation and benches, the logic bench and
+the flow script were read once they were built, by reviewers who had the
+requirements, the plan and those files (R4-1 to R4-5), with short Icarus,
+ngspice and OpenROAD runs on copies. R4-2 and R4-3 are
+open.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +32,9 @@ the drawn core. R3-6 is reduced but still above its plan budget.
      - serious
      - Window clock 0 is idle, which centres the quantiser at
        round(128 + 128·Iin/IFS). Steering charge is held to 0.15 fC a swap.
-     - ``tests/test_sequencer.py`` counts n − 1 sink and 256 − n up clocks in
-       every trial and checks codes at twelve inputs. Rows ``code_typical``
+     - The logic bench (row ``logic_bench``) counts n − 1 sink and 256 − n up
+       clocks in every trial and checks codes at twenty inputs on the model.
+       Rows ``code_typical``
        and ``code_corners``. The block bench ``cell_steering``, run while
        designing, gave at most 0.06 fC a swap.
    * - DR-2
@@ -42,15 +48,15 @@ the drawn core. R3-6 is reduced but still above its plan budget.
        about 2.4 mV in every trial.
      - serious
      - CMP_EN stays high from before AZ rises until after the strobe.
-     - ``tests/test_sequencer.py`` checks that AZ falls before LATCH with
-       CMP_EN high throughout. Row ``wakeup``.
+     - The logic bench checks that AZ falls before LATCH with CMP_EN high
+       throughout. Row ``wakeup``.
    * - DR-4
      - VALID rose only when the code changed, so a DC input gave one VALID or
        none.
      - serious
      - VALID rises at the end of every conversion.
-     - ``tests/test_sequencer.py`` checks one VALID per 2104 clocks, also with
-       a constant decision pattern. Row ``logic_bench`` is not built yet.
+     - The logic bench checks one VALID per 2104 clocks, also with constant
+       decisions (row ``logic_bench``).
    * - DR-5
      - A comparator reference held on a small floating node leaked about
        23 mV over one window at 85 °C.
@@ -122,8 +128,8 @@ the drawn core. R3-6 is reduced but still above its plan budget.
      - Window clock 255 is idle and clocks 0 to 254 steer with
        n − 1 > bitrev8(k), so the counts stay n − 1 and 256 − n and no
        feedback current moves INT while the comparator decides.
-     - ``tests/test_sequencer.py`` checks that UP and DN are low from the AZ
-       fall until LATCH. Rows ``code_typical`` and ``code_corners``. The
+     - The logic bench checks that UP and DN are low from the AZ fall until
+       LATCH. Rows ``code_typical`` and ``code_corners``. The
        codes before and after are in the note on the idle clock.
    * - R3-2
      - The input still integrates in the idle clock (1.41 mV at +180 nA), so
@@ -144,7 +150,8 @@ the drawn core. R3-6 is reduced but still above its plan budget.
      - The fault gates ``up``, so that clock 255 becomes an up clock. Trial
        code 128 then gets 129 up clocks, and ratio 0.0035 gives code 129
        instead of 128.
-     - Fault ``idle_clock_up``, caught by ``tests/test_sequencer.py``.
+     - Fault ``idle_clock_up``, caught by the logic bench (row
+       ``logic_bench``).
    * - R3-4
      - The sequencer test counted clocks and read codes from an ideal
        integrator with no lag, so both steering schemes passed it.
@@ -153,7 +160,9 @@ the drawn core. R3-6 is reduced but still above its plan budget.
        that one of them is high in the first window clock, and its ideal
        integrator has a lag. With λ = 0.6 and ratio 0.004 (ideal 128.512) the
        new scheme gives 129 and the old one 128.
-     - ``tests/test_sequencer.py``. The old RTL fails it.
+     - The sequencer testbench of that revision, which the old RTL failed.
+       The logic bench keeps its checks and the lag case, with the lag in
+       the model.
    * - R3-5
      - With stage sinks of 8, 4 and 3 µm the comparator's lag was 0.57 clock at
        ff_hot on the schematic, because the second stage railed at the AZ fall
@@ -188,3 +197,60 @@ the drawn core. R3-6 is reduced but still above its plan budget.
      - Row ``comp_ramp_errors_temperature`` (each corner at 0 °C and 85 °C).
        The notes on the comparator's falling lag at ss, 85 °C and 1.62 V and
        on the corner crossings.
+   * - R4-1
+     - The logic bench checked counts, the idle clock, VALID and the codes,
+       but not the control table clock by clock. Sequencers with BUF_EN only
+       in the auto-zero clocks (INT never reset), with BUF_EN and CMP_EN
+       tied high, with CODE loaded at every trial end, or with a one-clock
+       auto-zero all gave ``failures = 0``.
+     - serious
+     - The bench compares RST, BUF_EN, CMP_EN, AZ, LATCH, UP and DN with the
+       control table and the DDPM pattern in every clock, and checks that
+       CODE changes only with VALID. Each of those four sequencers now fails
+       it.
+     - Row ``logic_bench``. Faults ``idle_clock_up`` and
+       ``code_before_valid``.
+   * - R4-2
+     - The model characterises −0.45 fC a swap at tt and −0.55 fC at
+       ff_hot on the extracted cell, against the plan's 0.15 fC. With 254
+       swaps a window this is about −1.1 LSB at mid-scale, so the codes bow
+       around mid-scale, the second harmonic of the model's sine is −48 dBc,
+       and the model SNDR at tt is 45.2 dB against 48.3 dB with no swap
+       charge.
+     - serious
+     - No fix in this revision. The model carries the measured charge at
+       each corner, so the bow shows in its SNDR and in its agreement with
+       the transistors. The cell's switch charge stays open in the note on
+       the cell steering charge after extraction.
+     - Rows ``model_sndr`` (every corner) and ``model_sndr_stretch``
+       (missed), rows ``code_typical`` and ``model_agreement``.
+   * - R4-3
+     - The charge a swap depends on the DDPM pattern, because the cell's
+       currents do not settle within one clock after a swap. Runs of the
+       cell at tt with real DDPM segments gave −1.20 fC a swap at trial code
+       16 and −1.39 fC at 240, against −0.45 fC at 128, which the model's
+       alternating pattern measures. Near the ends of the scale the model
+       therefore misses about 0.2 LSB of window charge.
+     - minor
+     - No fix. The model is exact at mid-scale, and the agreement at
+       ±180 nA bounds the error near the ends.
+     - Row ``model_agreement`` at −180 and +180 nA.
+   * - R4-4
+     - With the clock constraint on a misspelt port the flow's timing
+       report found no clocked path, gave a hold slack of 1e39 and the
+       setup slack of the reset path alone, and both slack rows passed.
+     - minor
+     - The report fails unless every register is clocked by ``clk`` and
+       both slacks lie within one clock period.
+     - ``flow/report.tcl``. A report run on the routed sequencer with the
+       clock on ``clk_typo`` exited with 1.
+   * - R4-5
+     - 4096 conversions of the model took 313 s of one CPU in Icarus,
+       against the plan's 2 minutes, because Icarus ran the sequencer's
+       always_comb blocks and the loop of its bit reversal in every clock.
+     - minor
+     - The sequencer's next-state and decode logic are continuous
+       assignments. Yosys proves the new RTL equivalent to the old, and the
+       same sine gives the same 4096 codes in 116 s.
+     - Row ``model_sndr`` (the model_sine run time is in its log). The note
+       on the model run time.

@@ -28,11 +28,10 @@ module stilmon_seq (
   logic [7:0] decided;   // bits kept in earlier trials
   logic       running;
 
-  function automatic logic [7:0] bit_reverse(input logic [7:0] value);
-    for (int i = 0; i < 8; i++) bit_reverse[i] = value[7 - i];
-  endfunction
-
   // NEXT STATE
+  // Continuous assignments rather than always_comb blocks: the model bench
+  // runs 8.6 million clocks in Icarus, which evaluates them about four times
+  // faster.
   logic       trial_end;
   logic       conversion_end;
   logic [7:0] test_bit;
@@ -42,38 +41,34 @@ module stilmon_seq (
   logic [7:0] next_decided;
   logic [7:0] next_code;
 
-  always_comb begin
-    trial_end      = running && clock_index == LastClock;
-    conversion_end = trial_end && trial == 3'd7;
-    test_bit       = 8'h80 >> trial;
-    kept           = dout ? (decided | test_bit) : decided;
-
-    if (!running || trial_end) next_index = 9'd0;
-    else                       next_index = clock_index + 9'd1;
-
-    if (!running)       next_trial = 3'd0;
-    else if (trial_end) next_trial = trial + 3'd1;
-    else                next_trial = trial;
-
-    if (!running || conversion_end) next_decided = 8'd0;
-    else if (trial_end)             next_decided = kept;
-    else                            next_decided = decided;
-
-    next_code = (8'h80 >> next_trial) | next_decided;
-  end
+  assign trial_end      = running && clock_index == LastClock;
+  assign conversion_end = trial_end && trial == 3'd7;
+  assign test_bit       = 8'h80 >> trial;
+  assign kept           = dout ? (decided | test_bit) : decided;
+  assign next_index     = (!running || trial_end) ? 9'd0 : clock_index + 9'd1;
+  assign next_trial     = !running ? 3'd0 : trial_end ? trial + 3'd1 : trial;
+  assign next_decided   = (!running || conversion_end) ? 8'd0 : trial_end ? kept : decided;
+  assign next_code      = (8'h80 >> next_trial) | next_decided;
 
   // CONTROL DECODE
   // Outputs are decoded from the next state and registered, so every control
   // line leaves a flip-flop and cannot glitch into the analog blocks.
   logic [7:0] window_clock;
+  logic [7:0] reversed_clock;  // DDPM order
   logic       in_window;
   logic       sink_next;
+  logic       in_reset;
+  logic       in_zero;
+  logic       steering;
 
-  always_comb begin
-    in_window    = next_index >= WindowFirst && next_index <= WindowLast;
-    window_clock = 8'(next_index - WindowFirst);
-    sink_next    = next_code - 8'd1 > bit_reverse(window_clock);
-  end
+  assign in_window      = next_index >= WindowFirst && next_index <= WindowLast;
+  assign window_clock   = 8'(next_index - WindowFirst);
+  assign reversed_clock = {window_clock[0], window_clock[1], window_clock[2], window_clock[3],
+                           window_clock[4], window_clock[5], window_clock[6], window_clock[7]};
+  assign sink_next      = next_code - 8'd1 > reversed_clock;
+  assign in_reset       = next_index <= ResetLast;
+  assign in_zero        = next_index >= ZeroFirst && next_index <= ZeroLast;
+  assign steering       = in_window && window_clock != 8'd255;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -96,16 +91,16 @@ module stilmon_seq (
       decided     <= next_decided;
       running     <= 1'b1;
 
-      rst_int <= next_index <= ResetLast;
-      buf_en  <= next_index <= ResetLast || (next_index >= ZeroFirst && next_index <= ZeroLast);
+      rst_int <= in_reset;
+      buf_en  <= in_reset || in_zero;
       cmp_en  <= next_index >= ZeroFirst;
-      az      <= next_index >= ZeroFirst && next_index <= ZeroLast;
+      az      <= in_zero;
       latch   <= next_index == LastClock;
 
       // The last window clock idles to centre the quantiser. It sits at the
       // end so that no feedback current moves INT while the comparator decides.
-      dn <= in_window && window_clock != 8'd255 && sink_next;
-      up <= in_window && window_clock != 8'd255 && !sink_next;
+      dn <= steering && sink_next;
+      up <= steering && !sink_next;
 
       if (conversion_end) code <= kept;
       valid <= conversion_end;

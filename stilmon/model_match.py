@@ -1,0 +1,33 @@
+"""model_match: the model against one transistor conversion at the same input."""
+
+import os
+import sys
+
+from stilmon.conversion import measure
+from stilmon.model import Corner, SimulationError, characterise, print_parameters, run_deck, run_model
+from stilmon.waveform import read_wrdata
+
+
+def main():
+    corner = Corner.from_environment()
+    if "SIGNOFF_IIN" not in os.environ:
+        print("model_match: SIGNOFF_IIN is not set", file=sys.stderr)
+        return 2
+    input_current = float(os.environ["SIGNOFF_IIN"])
+    try:
+        params = characterise(corner)
+        codes, _ = run_model(corner.directory, params, 1, name="match", iin=input_current)
+        run_deck("benches/conversion.sp", corner, [], params={"iin": input_current})
+        transistor = measure(read_wrdata(corner.directory / "conversion.dat"), input_current)
+    except (SimulationError, ValueError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    print_parameters(params)
+    print(f"model_code = {codes[0]}")
+    print(f"transistor_code = {transistor['code']}")
+    print(f"code_diff_lsb = {codes[0] - transistor['code']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

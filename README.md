@@ -24,7 +24,20 @@ The feedback is dyadic digital pulse modulation (DDPM). In each of the eight SAR
                                           CMP_EN, AZ, LATCH <--------+----------------+
 ```
 
-The sequencer is synthesisable SystemVerilog. In the transistor benches it runs inside ngspice through d_cosim with Verilator, and its outputs reach the analog blocks through sky130_fd_sc_hd buffers on the logic supply.
+The sequencer is synthesisable SystemVerilog. In the transistor benches it runs inside ngspice through d_cosim with Verilator, and its outputs reach the analog blocks through sky130_fd_sc_hd buffers on the logic supply. The same RTL runs in Icarus against a real-number model of the analog core, and through Yosys and the stock OpenROAD flow on sky130_fd_sc_hd (`flow/run.sh`).
+
+## Model
+
+`model/stilmon_model.sv` integrates the sensor current and the cell's feedback on INT once a clock, adds the charge of every swap between up and sink clocks, resets INT to VRST through the reset buffer's output resistance, and decides at the strobe with the comparator's offset, lag and a seeded normal noise draw. Its figures are measured at each corner by the block decks (`benches/model_cell.sp`, `benches/model_integ.sp`, `benches/integ_reset.sp`, `benches/comp_decision.sp` with `full=0`, `benches/comp_noise.sp`) on the same extracted netlists as the transistor benches, and passed to Icarus as plusargs by `stilmon/model.py`. The comparator noise is an estimate from `.noise`, because ngspice has no periodic noise analysis.
+
+| Bench | What it runs |
+|---|---|
+| model_sine | The blocks characterised at the corner, then 4096 conversions of a 90 % full-scale sine with 3 cycles, and the SNDR from an FFT (`stilmon/spectrum.py`) |
+| model_match | At tt, the model and one transistor conversion at the same input, both made in the run, and the code difference |
+| logic_bench | `benches/logic_bench.sv`: the sequencer around the model in Icarus, checked clock by clock against the control table and the DDPM pattern, codes at twenty inputs against the ideal, VALID every 2104 clocks, and a reset in the middle of a conversion with every output checked for X and Z |
+| logic_flow | `flow/run.sh`: Yosys and the stock OpenROAD flow at 4 MHz, timed at the slow and fast Liberty corners with a 5 % derate, and the sequencer's power from OpenSTA at typical with the activity of one conversion |
+
+`make model-records` runs the model's linearity from a slow ramp and a 16384-conversion spectrum at each corner outside CI, and copies their tables to `doc/data/`. `make plots` draws the datasheet's plots from those tables.
 
 ## Blocks
 
@@ -36,6 +49,7 @@ The sequencer is synthesisable SystemVerilog. In the transistor benches it runs 
 | stilmon_comp | `spice/stilmon_comp.spice`, `spice/stilmon_comp_stage.spice` | 1 pF coupling capacitor, two auto-zeroed current-limited gain stages, power gating, and a flip-flop that holds DOUT |
 | stilmon | `spice/stilmon.spice` | Top level that wires the four blocks, with estimated wire loads |
 | stilmon_seq | `rtl/stilmon_seq.sv` | Trial counter, DDPM steering on the bit-reversed window count, SAR register, CODE and VALID |
+| stilmon_model | `model/stilmon_model.sv` | Real-number model of the analog core for Icarus, with its figures taken from the block benches at each corner |
 
 Each trial is 263 clocks. INT is reset to VRST for clocks 0 to 5, the window runs from the release of RST to the rising edge of LATCH (256 clocks), the comparator auto-zeros on VRST in clocks 256 to 260 and reads INT in clock 261, and LATCH strobes it at clock 262. Clock 261 is also the last window clock, and it is idle: no feedback current moves INT while the comparator decides. A conversion is 2104 clocks (526 µs), and VALID is high for one clock at the end of every conversion. The design notes in `doc/notes/` describe each block, and `doc/design_review.rst` lists the review findings and what covers them.
 
@@ -91,17 +105,19 @@ The test command is
 make check
 ```
 
-It lints the RTL with Verilator, runs the pytest suite (the sequencer testbench in Icarus and the measurement package), builds the co-simulation library with ngspice's vlnggen, writes the GDS of the drawn blocks with the layout scripts, and runs `signoff run` on every configuration in `signoff/`. `.ci/run` installs the Debian and Python packages that this uses and then runs the same command. ngspice 45, Verilator, Icarus Verilog, Magic, netgen, the SKY130 PDK under `$PDK_ROOT`, a Python with the klayout module named by `$PYTHON_EXE`, and `signoff` come with the build machine.
+It lints the RTL with Verilator, runs the pytest suite of the measurement package, builds the co-simulation library with ngspice's vlnggen, writes the GDS of the drawn blocks with the layout scripts, and runs `signoff run` on every configuration in `signoff/`. `.ci/run` installs the Debian and Python packages that this uses and then runs the same command. ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Magic, netgen, the SKY130 PDK under `$PDK_ROOT`, a Python with the klayout module named by `$PYTHON_EXE`, and `signoff` come with the build machine. `make plots` also needs matplotlib.
 
 While designing, one bench runs at one corner with `make sim BENCH=conversion CORNER=tt AT=iin=90e-9` (or `signoff sim signoff/stilmon.toml BENCH --corner C`).
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit a block, sizes explained beside the devices |
-| `benches/` | ngspice decks, one a bench, and the configuration and script of the runs outside CI (`make crossings`, `make overrange`) |
+| `benches/` | ngspice decks, one a bench, the Icarus model and logic benches, and the configuration and script of the runs outside CI (`make crossings`, `make overrange`, `make model-records`) |
+| `model/` | Real-number model of the analog core |
+| `flow/` | The sequencer's Yosys and OpenROAD flow script, its configuration, constraints and timing report |
 | `layout/` | klayout.db scripts of the drawn blocks, their shared device shapes, and the plot script |
 | `rtl/` | Sequencer and its d_cosim wrapper |
-| `stilmon/` | Python measurements on simulation runs (the conversion bench's code and power) |
-| `tests/` | pytest tests, the sequencer testbench, planted faults |
+| `stilmon/` | Python measurements on simulation runs (the conversion bench's code and power, the model's characterisation, spectrum and linearity, the datasheet plots) |
+| `tests/` | pytest tests of the measurement package, planted faults |
 | `signoff/` | Sign-off configuration, locked limits, pending list |
-| `doc/` | Design review table, design notes, and the layout plots (`doc/img/`, made by `make images`) |
+| `doc/` | Datasheet, design review table, design notes, recorded model tables (`doc/data/`) and plots (`doc/img/`, made by `make images` and `make plots`) |
