@@ -80,9 +80,12 @@ set num_threads=1
 * ngspice drops trtol from 7 to 1 once XSPICE devices are present, which more
 * than doubles the run time. The bridges and the sequencer have no charge
 * to truncate, so the analog default is put back. A relative tolerance of
-* 0.2 % moves a residue by a few tenths of a millivolt (0.1 LSB).
+* 0.2 % moves a residue by a few tenths of a millivolt (0.1 LSB). Floors of
+* 100 pA and 10 uV move it by less than 0.15 mV and save most at ff_hot,
+* and KLU gives the same time points as Sparse in less time.
 set xtrtol=7
-option reltol=2e-3
+option reltol=2e-3 abstol=1e-10 vntol=1e-5
+option klu
 save vdda vdda#branch valid code0 code1 code2 code3 code4 code5 code6 code7 rst vrst
 * Between the clock edges INT only integrates, so the step may grow to half a
 * clock; the truncation error control still sets it on every edge.

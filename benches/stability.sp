@@ -99,6 +99,9 @@ xs3b vdda 0 vbn vdda out2b out3b stilmon_comp_stage wsink=24
 
 .control
 set num_threads=1
+* KLU, because Sparse loses precision beside the 1 MH breaks and 1 F injections.
+* With the integrator's parallel units merged, the first stage loop gain was ragged above 10 kHz.
+option klu
 save v(vrst) v(inm) v(vrst_copy) v(hold1a) v(g1a) v(hold2b) v(g2b)
 
 * RESET STATE

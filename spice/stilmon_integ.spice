@@ -31,17 +31,15 @@ Cp_cb1 ENB VSSA 2f  $ bottom-plate estimate of XCB1
 
 * SINK SIDE FVF
 XMA1 DA VMID SA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ follower, one unit, 0.26 uA in reset
-XMA20 PA INM SA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ three units, 0.8 uA in reset, small to keep the VMID gate charge low
-XMA21 PA INM SA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit as XMA20
-XMA22 PA INM SA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit as XMA20
+* Parallel units are entered as one device with m, and mult repeats the count because the kit
+* scales its mismatch draw by mult alone.
+XMA20 PA INM SA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=3 m=3  $ three units, 0.8 uA in reset, small to keep the VMID gate charge low
 XMA3 SA DA TA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ shunt, sinks the slewing current
 
 * SOURCE SIDE FVF
 * Mirror image of the sink side, with the follower on INM.
 XMA4 DB INM SB VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower, mirror of XMA1
-XMA50 QB VMID SB VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit, mirror of XMA20
-XMA51 QB VMID SB VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit, mirror of XMA20
-XMA52 QB VMID SB VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit, mirror of XMA20
+XMA50 QB VMID SB VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=3 m=3  $ three input units, mirror of XMA20
 XMA6 SB DB TB VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ shunt, mirror of XMA3
 
 * VMID KICK COMPENSATION
@@ -50,44 +48,15 @@ XMA6 SB DB TB VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps
 XMQ1 VMID EN VMID VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 1 fC at wake-up
 
 * SINK MIRRORS
-XMC10 PA PA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS units
-XMC11 PA PA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS unit as XMC10
+XMC10 PA PA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2  $ two PMOS units
 XMC2 NA PA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half, 0.4 uA in reset
 XMC3 NA NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ short output mirrors keep their poles well above the 3 MHz crossover
-XMN0 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ ratio 20, 9 uA in reset and 2.3 uA with RST low
-XMN1 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
-XMN2 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
-XMN3 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
-XMN4 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
-XMN5 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
-XMN6 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
-XMN7 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
-XMN8 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
-XMN9 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
-XMN10 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
-XMN11 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
-XMN12 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
-XMN13 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
-XMN14 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
-XMN15 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
-XMN16 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
-XMN17 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
-XMN18 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
-XMN19 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit as XMN0
+XMN0 OUT NA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=20 m=20  $ 20 units, ratio 20, 9 uA in reset and 2.3 uA with RST low
 
 * SOURCE MIRROR
 * One diode unit per ten output units, same unit as the sink side.
 XMC4 QB QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit, one per ten output units
-XMP0 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ ratio 10
-XMP1 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit as XMP0
-XMP2 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit as XMP0
-XMP3 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit as XMP0
-XMP4 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit as XMP0
-XMP5 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit as XMP0
-XMP6 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit as XMP0
-XMP7 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit as XMP0
-XMP8 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit as XMP0
-XMP9 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit as XMP0
+XMP0 OUT QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10  $ 10 units, ratio 10
 
 * OFF CLAMPS
 * Every stage is cut on the same OFFD edge so that neither output device outlives the other.

@@ -15,7 +15,9 @@ SIZE = (6.4, 3.4)
 
 
 def table(path):
-    return np.genfromtxt(path, delimiter=",", names=True, comments="#")
+    """A recorded CSV table; its leading comment line says which run made it."""
+    lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
+    return np.genfromtxt(lines, delimiter=",", names=True)
 
 
 def save(figure, path):

@@ -67,35 +67,37 @@ The cell's up and sink mirrors are two common-centroid arrays (ABBA between dumm
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit b7be29b (2026-12-24, 1423 s), whose `signoff run signoff/stilmon.toml` ended in SIGNOFF OPEN with only the model and logic rows open. Every figure of the transistor rows is simulated with the extracted bias, cell and comparator. The integrator, the top-level wiring, the stage copies that the stability bench opens and the benches' logic buffers are simulated from their schematics, which is why signoff's own table says "met on the schematic" for each row.
+The figures below come from the clean-clone run of `.ci/run` on commit 358b76d (2026-12-24), `signoff run signoff/stilmon.toml`. Every transistor figure is simulated with the extracted bias, cell and comparator. The integrator, the top-level wiring, the stage copies that the stability and noise benches open and the benches' logic buffers are simulated from their schematics, which is why signoff's own table says "met on the schematic" for each row. The datasheet (`doc/datasheet.md`) gives every figure with its run.
 
 | Row | Limit | Result | Worst case |
 |---|---|---|---|
 | Code error at −180, −90, 0, 90, 180 nA, tt | ±2 LSB | −1.0 to +0.2 LSB (codes 13, 70, 127, 185, 243) | 0 nA |
-| Code error at −180, 0, 180 nA, every corner | ±4 LSB | −1.0 to +1.2 LSB (ss_cold 13, 128, 244; ff_hot 14, 128, 244) | ff_hot, −180 nA |
+| Code error at −180, 0, 180 nA, every corner | ±4 LSB | −1.0 to +1.2 LSB (ss_cold 13, 128, 244; ff_hot 14, 244) | ff_hot, −180 nA |
 | Iup − Idn, 30 fixed-seed samples, tt, mean ± 3σ | ±12.5 nA | −7.96 to +9.10 nA | |
+| Iup − Idn at the best trim code (project row) | ±3.125 nA | −1.48 to +1.83 nA | |
 | Analog power with the reference branch, tt, 0 nA | 4 µW | 3.21 µW | |
 | Phase margin, every loop | 60° | 66.0° to 116.2° | reset buffer with RST low, tt |
 | Wake-up settling, reset buffer and comparator | 1000 ns | 281 to 933 ns | INT after a 0.8 V step, ss_cold |
-| Trim step between adjacent codes (project row) | 0.5 % to 1.5 % | 1.05 % to 1.12 % | |
-| Trim span against mid code (project row) | ≤ −7 % and ≥ +7 % | −8.43 % and +7.43 % | ss_cold |
-| Comparator lag (project row) | 0.5 clock | 0.27 to 0.31 clock | ss_cold |
-| Wrong ramp decisions, at each corner and at each corner at 0 °C and 85 °C (project rows) | 0 | 0 | |
-| Model SNDR, model against transistors, logic rows | | not measured | model, logic bench and flow not built |
+| Model SNDR, 90 % sine, 4096 conversions | 43 dB (stretch 46 dB) | 44.2 to 45.9 dB | ff_hot |
+| Model code − transistor code, tt | ±1 LSB | 0 at all five inputs | |
+| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | |
+| Sequencer setup and hold slack, 5 % derate | 0 ns | 8.92 ns, 0.24 ns | hold at the fast corner |
+| Sequencer routing and DRC violations | 0 | 0 | |
+| Trim step and span, comparator lag and ramp decisions (project rows) | | met at every corner | |
 
-The block configurations, run on their own with `signoff run signoff/stilmon_CELL.toml` in the same CI run, ended in SIGNOFF PASS: VBN current 100.2 nA (95 to 105), smallest trim step 1.049 % (at least 0.9), comparator settling 261 to 524 ns (at most 1000).
+That run ended in SIGNOFF FAIL, for one reason: the ff_hot conversion at 0 nA did not finish within signoff's 20-minute time-out while the machine also carried other simulations. It read 128 (0.0 LSB) in the CI run of commit b7be29b. The conversion bench was then made faster (integrator units merged into multiplied kit devices, absolute tolerances and KLU; the note on the conversion bench run time), which halves the time of that run, and the time-out is 30 minutes.
+
+The sequencer draws 11.6 µW from its supply in OpenSTA with the activity of one conversion, so analog plus logic is 14.8 µW, above the 12 µW stretch goal. The model's SNDR is held to 44 to 46 dB by the cell's charge of −0.35 to −0.54 fC a swap (review rows R4-2 and R4-3), against the plan's 0.15 fC.
 
 Outside CI, on the tree of commit 0e2eaec, the conversions at the four corner crossings read within 1 LSB of the ideal and the comparator made no wrong decision there (see the note on the corner crossings), and the converter clipped to 255 and 0 at ±250 nA at tt and ff_hot and read +90 nA as 186 (ideal 185.6) right after either, as after a conversion at +90 nA (see the note on overrange).
 
-One conversion on the extracted core takes 7.0 to 9.8 CPU minutes at tt (five `signoff sim` runs on commit 0e2eaec), against the budget of 5 (see the note on the conversion bench run time). The bench sets ngspice's truncation and relative tolerances, lets the clock fall slowly so that its falling edge sets no breakpoint near the sequencer's edges, and allows steps of up to half a clock, which leaves every code at the five typical inputs unchanged. In CI the eleven conversions took 431 to 865 s each, eight at once on 8 cores.
-
-Open items are listed in `signoff/pending`: the real-number model and its two rows, the logic bench and the flow, the datasheet, and the model's planted fault. Known weaknesses are kept in the design notes, chiefly that the cell still moves 0.34 fC a swap after extraction (about 1 LSB at mid code), that it takes 5 to 7 µs to recover its currents after OUT has sat at a rail, and that the bias has no start-up aid.
+Known weaknesses are kept in the design notes and in the datasheet's limitations: the swap charge, the 5 to 7 µs recovery of the cell's currents after OUT has sat at a rail, the bias with no start-up aid, and one transistor conversion at 7 to 10 CPU minutes against the plan's 5.
 
 ## Sign-off
 
 The project needs the `signoff` command, installed on the build machines, to judge what it builds. `signoff run signoff/stilmon.toml` runs every bench at the corners of `signoff/stilmon.limits.toml` (tt; ss, 1.62 V, 0 °C; ff, 1.98 V, 85 °C) and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows or parts are still open the verdict is SIGNOFF OPEN, and `signoff/pending` lists each of them with its reason.
 
-`signoff/stilmon.limits.toml` is a copy of the locked limits and must stay equal to them. `signoff/stilmon.toml` adds the benches, the block list with the layouts of the drawn blocks, the project's own rows (trim step and span, comparator lag and ramp decisions, at every corner) and two planted faults. `signoff/stilmon_bias.toml`, `signoff/stilmon_cell.toml` and `signoff/stilmon_comp.toml` check each drawn block on its own: DRC, LVS, extraction and one row from its block bench at the three corners. The cell's configuration also holds the planted layout fault.
+`signoff/stilmon.limits.toml` is a copy of the locked limits and must stay equal to them. `signoff/stilmon.toml` adds the benches, the block list with the layouts of the drawn blocks, the project's own rows (trim step and span, trimmed offset, comparator lag and ramp decisions) and four planted faults: two in the sequencer caught by the logic bench, one in the integrator caught by the stability row, and one in the comparator's stage netlist that raises the noise the model characterises and is caught by the model's SNDR. `signoff/stilmon_bias.toml`, `signoff/stilmon_cell.toml` and `signoff/stilmon_comp.toml` check each drawn block on its own: DRC, LVS, extraction and one row from its block bench at the three corners. The cell's configuration also holds the planted layout fault.
 
 ## Building and testing
 
