@@ -8,6 +8,8 @@ out=build/$runs
 jobs=${JOBS:-6}  # ngspice runs at once, one thread each
 rm -rf "$out"
 mkdir -p "$out"
+started=$(date -u +%Y-%m-%dT%H:%MZ)
+commit="$(git rev-parse --short HEAD)$(git diff --quiet HEAD || echo ' with uncommitted changes')"
 
 # JOB LIST
 # One line a run: bench, corner and its parameters ("-" for none, ";" between)
@@ -70,8 +72,8 @@ xargs -P "$jobs" -L 1 bash -c 'run_one "$0" "$1" "$2"' < "$out/jobs.txt"
 
 # SUMMARY
 {
-  echo "date $(date -u +%Y-%m-%dT%H:%MZ)"
-  echo "commit $(git rev-parse --short HEAD)$(git diff --quiet HEAD || echo ' with uncommitted changes')"
+  echo "date $started to $(date -u +%Y-%m-%dT%H:%MZ)"
+  echo "commit $commit"
 } > "$out/summary.txt"
 for log in "$out"/*.log; do
   echo "== $(basename "$log" .log)"

@@ -67,12 +67,12 @@ The cell's up and sink mirrors are two common-centroid arrays (ABBA between dumm
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 358b76d (2026-12-24), `signoff run signoff/stilmon.toml`. Every transistor figure is simulated with the extracted bias, cell and comparator. The integrator, the top-level wiring, the stage copies that the stability and noise benches open and the benches' logic buffers are simulated from their schematics, which is why signoff's own table says "met on the schematic" for each row. The datasheet (`doc/datasheet.md`) gives every figure with its run.
+The figures below come from the clean-clone run of `.ci/run` on commit db9b7a9 (2026-12-24, 2613 s), in which every configuration ended in SIGNOFF PASS. Every transistor figure is simulated with the extracted bias, cell and comparator. The integrator, the top-level wiring, the stage copies that the stability and noise benches open and the benches' logic buffers are simulated from their schematics, which is why signoff's own table says "met on the schematic" for each row. The datasheet (`doc/datasheet.md`) gives every figure with its run.
 
 | Row | Limit | Result | Worst case |
 |---|---|---|---|
 | Code error at −180, −90, 0, 90, 180 nA, tt | ±2 LSB | −1.0 to +0.2 LSB (codes 13, 70, 127, 185, 243) | 0 nA |
-| Code error at −180, 0, 180 nA, every corner | ±4 LSB | −1.0 to +1.2 LSB (ss_cold 13, 128, 244; ff_hot 14, 244) | ff_hot, −180 nA |
+| Code error at −180, 0, 180 nA, every corner | ±4 LSB | −1.0 to +1.2 LSB (ss_cold 13, 128, 244; ff_hot 14, 128, 244) | ff_hot, −180 nA |
 | Iup − Idn, 30 fixed-seed samples, tt, mean ± 3σ | ±12.5 nA | −7.96 to +9.10 nA | |
 | Iup − Idn at the best trim code (project row) | ±3.125 nA | −1.48 to +1.83 nA | |
 | Analog power with the reference branch, tt, 0 nA | 4 µW | 3.21 µW | |
@@ -85,7 +85,7 @@ The figures below come from the clean-clone run of `.ci/run` on commit 358b76d (
 | Sequencer routing and DRC violations | 0 | 0 | |
 | Trim step and span, comparator lag and ramp decisions (project rows) | | met at every corner | |
 
-That run ended in SIGNOFF FAIL, for one reason: the ff_hot conversion at 0 nA did not finish within signoff's 20-minute time-out while the machine also carried other simulations. It read 128 (0.0 LSB) in the CI run of commit b7be29b. The conversion bench was then made faster (integrator units merged into multiplied kit devices, absolute tolerances and KLU; the note on the conversion bench run time), which halves the time of that run, and the time-out is 30 minutes.
+The run before it, on commit 358b76d, gave the same figures but ended in SIGNOFF FAIL, because the ff_hot conversion at 0 nA did not finish within signoff's 20-minute time-out while the machine also carried other simulations. Commit db9b7a9 then made the conversion bench faster (integrator units entered as multiplied kit devices, absolute tolerances and KLU; the note on the conversion bench run time), which halves the time of that conversion, and the time-out is 30 minutes. CI still takes longer than its 30-minute aim: 2613 s for the run of db9b7a9, with two low-priority model records running beside it. Sixteen transistor conversions of 7 to 9 CPU minutes each (eleven for the code rows and five inside model_match) and the faults' second model_sine pass set that time.
 
 The sequencer draws 11.6 µW from its supply in OpenSTA with the activity of one conversion, so analog plus logic is 14.8 µW, above the 12 µW stretch goal. The model's SNDR is held to 44 to 46 dB by the cell's charge of −0.35 to −0.54 fC a swap (review rows R4-2 and R4-3), against the plan's 0.15 fC.
 

@@ -12,7 +12,7 @@ Every figure names the run that made it and what was simulated:
 - **schematic** means a block bench on schematic copies, where named.
 - **model** means the real-number model in Icarus, with its figures measured at the same corner by the block benches on the extracted netlists.
 
-Unless stated, the figures come from CI: the clean-clone `.ci/run` of commit 358b76d (2026-12-24), `signoff run signoff/stilmon.toml`. Trim is at mid code (8) unless stated.
+Unless stated, the figures come from CI: the clean-clone `.ci/run` of commit 358b76d (2026-12-24), `signoff run signoff/stilmon.toml`. The CI run of commit db9b7a9, with the faster conversion bench, gave the same figures and ended in SIGNOFF PASS. Trim is at mid code (8) unless stated.
 
 ## Pins
 
@@ -81,7 +81,7 @@ Min and max are over the three corners unless the row names one corner. "CI" is 
 | Resolution | | | 8 | | bit | |
 | Conversion rate | 4 MHz clock, 2104 clocks | | 1901 | | S/s | |
 | Code error | −180, −90, 0, 90, 180 nA, tt | −1.0 | codes 13, 70, 127, 185, 243 | +0.2 | LSB | CI, extracted |
-| Code error | −180, 0, 180 nA, every corner | −1.0 | | +1.2 | LSB | CI, extracted (ff_hot at 0 nA: CI of commit b7be29b, code 128) |
+| Code error | −180, 0, 180 nA, every corner | −1.0 | | +1.2 | LSB | CI, extracted (ff_hot at 0 nA: CI of commit db9b7a9, code 128) |
 | Iup − Idn, trim at mid code | 30 mismatch samples, mean ± 3σ | −7.96 | mean 0.57 | +9.10 | nA | CI, extracted cell |
 | Iup − Idn, best trim code | 30 mismatch samples, mean ± 3σ | −1.48 | mean 0.17 | +1.83 | nA | CI, extracted cell |
 | Analog supply power | 0 nA, with the reference branch | | 3.21 | | µW | CI, extracted |
@@ -100,7 +100,7 @@ Min and max are over the three corners unless the row names one corner. "CI" is 
 | Sequencer setup / hold slack | 4 MHz, ss and ff Liberty, 5 % derate | | 8.92 / 0.24 | | ns | CI logic_flow |
 | Sequencer routing and DRC violations | | | 0 | | | CI logic_flow |
 
-In that CI run the ff_hot conversion at 0 nA did not finish within signoff's 20-minute time-out, on a machine loaded with other runs, so its code is taken from the CI run of commit b7be29b. The conversion bench has since been made faster at ff_hot (see the note on the conversion bench run time).
+In the CI run of commit 358b76d the ff_hot conversion at 0 nA did not finish within signoff's 20-minute time-out, on a machine loaded with other runs, so its code is taken from the CI run of commit db9b7a9, after the conversion bench was made faster (see the note on the conversion bench run time).
 
 ## Power by block
 
@@ -169,6 +169,24 @@ Run: CI (commit 358b76d), model_sine at each corner. The 4096 conversions took 1
 
 The swap charge is what limits the SNDR. It bows the transfer curve by about one LSB around mid-scale and puts the second harmonic near −48 dBc. With the swap charge set to zero the model gives 48.3 dB at tt, close to the 49.0 dB of an ideal 8-bit quantiser at 90 % of full scale.
 
+
+## Transfer curve, linearity and spectrum (model)
+
+These come from `make model-records`, which characterises the blocks at each corner like model_sine and then runs the model on a slow ramp from −204 to +204 nA over 8192 conversions (32 a code) and on a 90 % sine of 67 cycles over 16384 conversions. The run went from 16:40 to 18:19 UTC on 2026-12-24, started on the tree of commit 358b76d, and the integrator's units were merged into multiplied devices (commit db9b7a9, electrically the same) while it ran. Its tables are in `doc/data/` and the plots are made from them by `make plots`.
+
+| Corner | DNL | INL (about the best line) | Missing codes | SNDR, 67 cycles in 16384 conversions |
+|---|---|---|---|---|
+| tt | −0.33 to +0.34 LSB | −0.68 to +0.66 LSB | 0 | 43.1 dB |
+| ss_cold | −0.39 to +0.38 LSB | −0.66 to +0.56 LSB | 0 | 43.5 dB |
+| ff_hot | −0.20 to +0.34 LSB | −0.78 to +0.78 LSB | 0 | 42.5 dB |
+
+The INL is the bow of the swap charge, largest at mid-scale where a window holds the most swaps. The long spectrum reads 1 to 2 dB below the 3-cycle SNDR of model_sine, and at ff_hot it is below the 43 dB that the specification sets for the 3-cycle record. The two records differ in length and in input frequency (1.4 Hz against 7.8 Hz), and the cause of the difference has not been traced.
+
+![Code against input, model at tt, with the five transistor conversions of the CI run of commit db9b7a9](img/transfer.png)
+
+![DNL and INL of the model at the three corners](img/linearity.png)
+
+![Spectrum of 16384 conversions of a 90 % sine, model at tt](img/spectrum.png)
 
 ## Limitations
 

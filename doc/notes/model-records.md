@@ -1,0 +1,17 @@
+# Model records outside CI
+
+`make model-records` runs `benches/outside_ci.sh model`: at tt, ss_cold and ff_hot it characterises the blocks with the same decks as model_sine (extracted bias, cell and comparator) and then runs the model on a slow ramp (linearity) and on a long sine (spectrum). `stilmon.records model` copies the tables into `doc/data/`, and `make plots` draws the datasheet's plots from them.
+
+## Run of 2026-12-24
+
+The run went from 16:40 to 18:19 UTC, two jobs at a time at low priority beside a CI run. It started on the tree of commit 358b76d. The conversion bench's change of commit db9b7a9, which enters the integrator's parallel units as multiplied kit devices, landed in the working tree while it ran, so the later corners were characterised on the merged integrator. The merge changes no electrical figure that the model reads (the note on the conversion bench run time). Every job ended with exit 0.
+
+| Corner | Swap charge | DNL | INL | Missing codes | SNDR, 67 cycles, 16384 conversions |
+|---|---|---|---|---|---|
+| tt | −0.449 fC | −0.33 to +0.34 LSB | −0.68 to +0.66 LSB | 0 | 43.1 dB |
+| ss_cold | −0.345 fC | −0.39 to +0.38 LSB | −0.66 to +0.56 LSB | 0 | 43.5 dB |
+| ff_hot | −0.544 fC | −0.20 to +0.34 LSB | −0.78 to +0.78 LSB | 0 | 42.5 dB |
+
+**Miss.** The long spectrum at ff_hot reads 42.5 dB, below the 43 dB that the specification sets for its 3-cycle, 4096-conversion record, which model_sine meets at every corner (44.2 to 45.9 dB in CI). The long record is not a row. Its SNDR is 1 to 2 dB lower than the short one at every corner, and the cause is not traced yet. The INL bow follows the swap charge from corner to corner (review row R4-2).
+
+The ramp runs from −204 to +204 nA over 8192 conversions, 32 conversions a code. The sine is 90 % of full scale with 67 cycles. Both hold the input for four clocks at a time, like model_sine.
