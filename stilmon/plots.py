@@ -30,10 +30,8 @@ def transfer(data, out):
     figure, axis = plt.subplots(figsize=SIZE)
     model = table(data / "transfer_tt.csv")
     axis.step(model["iin_a"] * 1e9, model["code"], where="post", label="model, tt")
-    transistor = data / "transistor_codes.csv"
-    if transistor.exists():
-        points = table(transistor)
-        axis.plot(points["iin_na"], points["code"], "o", label="extracted core, tt")
+    points = table(data / "transistor_codes.csv")
+    axis.plot(points["iin_na"], points["code"], "o", label="extracted core, tt")
     axis.set_xlabel("input current (nA)")
     axis.set_ylabel("code")
     axis.grid(alpha=0.3)
@@ -44,10 +42,7 @@ def transfer(data, out):
 def linearity(data, out):
     figure, (dnl_axis, inl_axis) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
     for corner in CORNERS:
-        path = data / f"linearity_{corner}.csv"
-        if not path.exists():
-            continue
-        record = table(path)
+        record = table(data / f"linearity_{corner}.csv")
         dnl_axis.plot(record["transition"], record["dnl_lsb"], lw=0.8, label=corner)
         inl_axis.plot(record["transition"], record["inl_lsb"], lw=0.8, label=corner)
     dnl_axis.set_ylabel("DNL (LSB)")
