@@ -42,7 +42,9 @@ Xbias_hold vdda_hold 0 iref_hold vbp_hold vbpc_hold vbnc_hold vmid_hold vbn_hold
 Xhold_hi vdda_hold 0 vbn_hold vmid_hold 0 buf_en int_hi vrst_hi stilmon_integ
 Xhold_mid vdda_hold 0 vbn_hold vmid_hold 0 buf_en int_mid vrst_mid stilmon_integ
 Xhold_lo vdda_hold 0 vbn_hold vmid_hold 0 buf_en int_lo vrst_lo stilmon_integ
+* Each VMID sample starts where the previous trial's reset left it.
 .ic v(int_hi)={vdd/2+0.4} v(int_mid)={vdd/2} v(int_lo)={vdd/2-0.4}
+.ic v(xdut.held)={vdd/2} v(xhold_hi.held)={vdd/2} v(xhold_mid.held)={vdd/2} v(xhold_lo.held)={vdd/2}
 
 .control
 set num_threads=1

@@ -28,7 +28,8 @@ XCaz plate 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=15
 
 Xdut vdda 0 vbn vmid rst buf_en int vrst stilmon_integ
 
-.ic v(int)={vdd/2+step} v(vrst)={vdd/2+vrst0}
+* The VMID sample starts where the previous trial's reset left it.
+.ic v(int)={vdd/2+step} v(vrst)={vdd/2+vrst0} v(xdut.held)={vdd/2}
 
 .control
 set num_threads=1

@@ -23,8 +23,9 @@ Xrst rst_a 0 0 vlog vlog rst sky130_fd_sc_hd__buf_1
 
 * BLOCK WITH THE LOOP OPEN
 * The parts of stilmon_integ are placed one by one so that VRST can be broken from the inverting input.
+* The buffer takes VMID itself, which its held sample equals at DC.
 Xbuffer vdda 0 vbn vmid buf_en rst inm vrst stilmon_integ_buffer
-Xswitch vdda 0 rst int vrst stilmon_integ_switch
+Xswitch vdda 0 rst int vrst rstd dn stilmon_integ_switch
 Xarray int 0 stilmon_integ_array
 Cw_int int 0 20f
 Cw_vrst vrst 0 10f
@@ -162,8 +163,8 @@ alterparam azon=1
 reset
 set state = autozero
   op
-  let match = (v(vrst) - v(vrst_copy))*1000
-  echo "op_match_{$state}_mv = $&match"
+  * The copy's VMID sample has no DC path with RST low, so an operating point
+  * cannot hold it, and the copy is compared in the reset state alone.
   ac dec 40 10 10g
   let loop = -v(vrst)/v(inm)
   let loop_db = db(loop)

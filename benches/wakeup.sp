@@ -46,7 +46,8 @@ Xbuf_en_driver buf_en_pin 0 0 vlogic vlogic buf_en sky130_fd_sc_hd__buf_2
 Xdut vdda 0 iref int vrst rst buf_en cmp_en az latch 0 0 0 0 0 vdda dout stilmon
 Cdout dout 0 2f
 
-.ic v(int)={vdd/2+step} v(vrst)={vdd/2+step/10}
+* The VMID sample starts where the previous trial's reset left it.
+.ic v(int)={vdd/2+step} v(vrst)={vdd/2+step/10} v(xdut.xinteg.held)={vdd/2}
 
 .control
 set num_threads=1

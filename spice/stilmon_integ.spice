@@ -44,7 +44,7 @@ XMA6 SB DB TB VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps
 
 * VMID KICK COMPENSATION
 * The input units pull charge out of VMID when SA and SB drop at wake-up. EN rises on the same
-* edge and puts a similar charge back through this gate, because the VMID source recovers slowly.
+* edge and puts a similar charge back through this gate, because the held sample cannot recover.
 XMQ1 VMID EN VMID VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 1 fC at wake-up
 
 * SINK MIRRORS
@@ -95,7 +95,7 @@ Cw_na NA VSSA 2f
 Cw_out OUT VSSA 10f
 .ends stilmon_integ_buffer
 
-.subckt stilmon_integ_switch VDDA VSSA RST INT VRST
+.subckt stilmon_integ_switch VDDA VSSA RST INT VRST RSTD DN
 
 * DRIVE
 * Long channels keep the drivers from leaking at ff and 85 C while RST is low.
@@ -151,9 +151,20 @@ XC16 INT VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=29
 .ends stilmon_integ_array
 
 .subckt stilmon_integ VDDA VSSA VBN VMID RST BUF_EN INT VRST
-Xbuffer VDDA VSSA VBN VMID BUF_EN RST VRST VRST stilmon_integ_buffer
-Xswitch VDDA VSSA RST INT VRST stilmon_integ_switch
+Xbuffer VDDA VSSA VBN HELD BUF_EN RST VRST VRST stilmon_integ_buffer
+Xswitch VDDA VSSA RST INT VRST RSTD DN stilmon_integ_switch
 Xarray INT VSSA stilmon_integ_array
+
+* VMID SAMPLE
+* The buffer follows a copy of VMID taken while RST is high, so the level that INT is reset to and
+* the level that VRST is driven back to for the auto-zero come from one sample on VSSA. VMID itself
+* follows VDDA/2 and would move the threshold by half of any supply change within the trial.
+* An nfet alone, because a pfet would tie the sample to VDDA through its well.
+XMH VMID RSTD HELD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long against leakage at ff and 85 C, settles 1 pF well inside the reset
+XMHD HELD DN HELD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ half the main area, takes its channel charge
+XCH HELD VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, small beside the 1.6 pF on VMID so the sample settles within the first conversion
+
+Cw_held HELD VSSA 3f  $ wire estimate
 Cw_int INT VSSA 20f  $ wire estimate
 Cw_vrst VRST VSSA 10f  $ wire estimate
 .ends stilmon_integ
