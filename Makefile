@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUTS := $(patsubst layout/%.py,$(BUILD)/gds/%.gds,$(wildcard layout/stilmon_*.py))
 IMAGES := $(patsubst $(BUILD)/gds/%.gds,doc/img/%.png,$(LAYOUTS))
 
-.PHONY: all cosim layout images lint test signoff check sim crossings overrange model-records plots clean
+.PHONY: all cosim layout images lint test signoff check sim crossings overrange ripple model-records plots clean
 
 all: cosim layout
 
@@ -57,8 +57,9 @@ check: lint test signoff
 sim: cosim layout
 	signoff sim signoff/stilmon.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
-# runs outside CI, recorded in doc/notes/crossings.md and doc/notes/overrange.md
-crossings overrange: cosim layout
+# runs outside CI, recorded in doc/notes/crossings.md, doc/notes/overrange.md
+# and doc/notes/supply-rejection.md
+crossings overrange ripple: cosim layout
 	benches/outside_ci.sh $@
 
 # linearity and long spectra on the model at each corner, recorded in

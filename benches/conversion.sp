@@ -3,7 +3,10 @@
 .model sequencer d_cosim simulation="$ROOT/build/cosim/stilmon_cosim.so"
 
 * SUPPLIES
-Vdda vdda 0 pwl(0 0 10u {vdd})
+* Runs outside CI put a sine of ripple volts peak on VDDA from the release.
+.param ripple=0 ripple_hz=10k
+Vdda vdda_source 0 pwl(0 0 10u {vdd})
+Vripple vdda vdda_source sin(0 {ripple} {ripple_hz} {release})
 Vlogic vlogic 0 pwl(0 0 10u {vlogic})
 Vsense sense_mid 0 pwl(0 0 10u {vdd/2})
 

@@ -70,6 +70,7 @@ module logic_bench;
   logic [7:0] trial_code;
   int clocks_since_valid;
   int valid_count = 0;
+  int valid_count_since_reset;  // the first conversion after reset raises no valid
   logic prev_rst_int;
   logic prev_az;
   logic [7:0] last_code = 8'd0;  // code seen in the clock before
@@ -100,6 +101,7 @@ module logic_bench;
     trial_index        = 0;
     decided            = 8'd0;
     clocks_since_valid = 0;
+    valid_count_since_reset = 0;
     prev_rst_int       = 1'b0;
     prev_az            = 1'b0;
     first_trial        = 1'b1;
@@ -111,8 +113,9 @@ module logic_bench;
     check(!(up && dn), "up and dn high together");
 
     if (valid) begin
-      check(clocks_since_valid == ConversionClocks,
+      check(clocks_since_valid == (valid_count_since_reset == 0 ? 2 : 1) * ConversionClocks,
             $sformatf("valid after %0d clocks", clocks_since_valid));
+      valid_count_since_reset++;
       valid_count++;
       clocks_since_valid = 0;
     end
@@ -224,7 +227,7 @@ module logic_bench;
 
     #300 rst_n = 1'b1;
 
-    // first conversion ends on the input in force
+    // first valid conversion ends on the input in force
     foreach (inputs[i]) convert(inputs[i], ideal(inputs[i]));
 
     // A comparator that lags by 0.6 clock still gives 129 at 0.8 nA (ideal
@@ -245,7 +248,7 @@ module logic_bench;
     forced = -1;
 
     // RESET IN A CONVERSION
-    // Reset is asserted in trial 3 and held for five clocks. The first
+    // Reset is asserted in trial 3 and held for five clocks. The first valid
     // conversion after it must be complete and correct.
     iin = -90e-9;
     @(posedge valid);

@@ -37,6 +37,20 @@ jobs_overrange() {
   done
 }
 
+# Code-centre inputs, so that any move of the code is the ripple's
+jobs_ripple() {
+  for corner in tt ss_cold; do
+    for hz in 1k 7k 30k 100k 300k 1Meg; do
+      for iin in 0 90.625e-9; do
+        echo "conversion $corner iin=$iin;ripple=10m;ripple_hz=$hz;conversions=3"
+      done
+    done
+  done
+  for hz in 7k 100k 1Meg; do
+    echo "conversion tt iin=0;ripple=20m;ripple_hz=$hz;conversions=3"
+  done
+}
+
 jobs_model() {
   for corner in tt ss_cold ff_hot; do
     echo "model_linearity $corner -"
@@ -47,6 +61,7 @@ jobs_model() {
 case "$runs" in
   crossings) jobs_crossings ;;
   overrange) jobs_overrange ;;
+  ripple) jobs_ripple ;;
   model) jobs_model ;;
   *) echo "unknown set of runs: $runs"; exit 2 ;;
 esac > "$out/jobs.txt"

@@ -27,6 +27,7 @@ module stilmon_seq (
   logic [2:0] trial;
   logic [7:0] decided;   // bits kept in earlier trials
   logic       running;
+  logic       primed;    // a conversion has finished since reset
 
   // NEXT STATE
   // Continuous assignments rather than always_comb blocks: the model bench
@@ -120,7 +121,7 @@ module stilmon_seq (
       cmp_en  <= next_index >= ZeroFirst;
       az      <= in_zero;
       latch   <= next_index == LastClock;
-      valid   <= conversion_end;
+      valid   <= conversion_end && primed;
     end
   end
 
@@ -135,9 +136,17 @@ module stilmon_seq (
     end
   end
 
+  // The integrator's VMID sample is empty at power-up and settles over the
+  // resets of the first conversion, so that conversion neither loads the code
+  // nor raises VALID.
   always_ff @(posedge code_clock or negedge rst_n) begin
-    if (!rst_n) code <= '0;
-    else        code <= kept;
+    if (!rst_n) begin
+      code   <= '0;
+      primed <= 1'b0;
+    end else begin
+      if (primed) code <= kept;
+      primed <= 1'b1;
+    end
   end
 
 endmodule

@@ -19,6 +19,7 @@ CONVERSION_CLOCKS = 8 * 263
 REFERENCE_CURRENT = 200e-9
 CODE_BITS = 8
 CONVERSIONS = 2  # the deck's default
+UNREPORTED = 1  # conversions after reset that raise no VALID
 
 
 def ideal_code(input_current, reference_current=REFERENCE_CURRENT):
@@ -72,21 +73,24 @@ def measure(table, input_current, conversions=CONVERSIONS, step_after=0,
             reference_current=REFERENCE_CURRENT):
     """Figures of the conversions after the input step: the first valid one and the last.
 
-    The record must hold exactly `conversions` conversions, of which the first
-    `step_after` still read the input before the step.
+    The record must hold exactly `conversions` conversions after reset, of
+    which the first `step_after` still read the input before the step. The
+    first conversion raises no VALID, so the record holds one VALID fewer.
     """
     time = table["time"]
     supply = float(np.median(table["vdda"]))
 
+    reported = conversions - UNREPORTED
     valid_edges = rising_edges(time, table["valid"], 0.5 * supply)
     if len(valid_edges) == 0:
         raise ValueError("no conversion finished in the record")
-    if len(valid_edges) != conversions:
-        raise ValueError(f"{len(valid_edges)} conversions in the record, expected {conversions}")
+    if len(valid_edges) != reported:
+        raise ValueError(f"{len(valid_edges)} conversions in the record, expected {reported}")
     if not 0 <= step_after < conversions:
         raise ValueError(f"no conversion after the input step ({step_after} of {conversions} before it)")
 
-    first_code, _, _, first_start = conversion_figures(table, valid_edges[step_after], supply)
+    first = max(step_after, UNREPORTED) - UNREPORTED
+    first_code, _, _, first_start = conversion_figures(table, valid_edges[first], supply)
     code, power, reset_level, _ = conversion_figures(table, valid_edges[-1], supply)
     first_error = code_error_lsb(first_code, input_current, reference_current)
     steady_error = code_error_lsb(code, input_current, reference_current)

@@ -1,7 +1,9 @@
 """model_match: the model against the transistors at the same input, in steady state.
 
-Both run two conversions and the second codes are compared, because the
-model starts from INT at VRST and the transistors from a rail.
+The first conversion after reset raises no VALID, so the transistors' two
+conversions report one code. The model reports two and its second is
+compared, because the model starts from INT at VRST and the transistors from
+a rail.
 """
 
 import os

@@ -11,10 +11,13 @@ CLOCKS = conversion.CONVERSION_CLOCKS
 def synthetic_table(codes, supply=1.8, current=1.2e-6, reset_offsets=None, first_current=None):
     """Back-to-back conversions with known codes, supply current and reset levels.
 
-    The supply current is `first_current` in the first conversion (default
-    `current`) and five times `current` outside the conversions.
+    An unreported conversion comes first, as after reset, with VALID low and
+    the code lines at 0, and `codes` are the reported ones. The supply current
+    is `first_current` in the first reported conversion (default `current`)
+    and five times `current` outside the conversions.
     """
     codes = [codes] if isinstance(codes, int) else list(codes)
+    codes = [None] + codes
     count = len(codes)
     time = np.linspace(0.0, (count * CLOCKS + 40) * PERIOD, 20 * (count * CLOCKS + 40) + 1)
     start = 10 * PERIOD
@@ -30,9 +33,12 @@ def synthetic_table(codes, supply=1.8, current=1.2e-6, reset_offsets=None, first
         begin = start + index * CLOCKS * PERIOD
         end = begin + CLOCKS * PERIOD
         inside = (time >= begin) & (time < end)
-        level = current if index or first_current is None else first_current
+        level = current if index != 1 or first_current is None else first_current
         table["idda"][inside] = level
-        table["valid"][(time >= end) & (time < end + PERIOD)] = supply
+        if code is None:
+            code = 0
+        else:
+            table["valid"][(time >= end) & (time < end + PERIOD)] = supply
         for bit in range(8):
             table[f"code{bit}"][time >= end] = supply if (code >> bit) & 1 else 0.0
         for trial, offset in enumerate(reset_offsets):
@@ -44,23 +50,23 @@ def synthetic_table(codes, supply=1.8, current=1.2e-6, reset_offsets=None, first
 
 
 def test_known_conversion():
-    figures = conversion.measure(synthetic_table(243, current=1.2e-6), 180e-9, conversions=1)
+    figures = conversion.measure(synthetic_table(243, current=1.2e-6), 180e-9, conversions=2)
     assert figures["code"] == 243
     assert figures["code_error_lsb"] == pytest.approx(243 - 243.2, abs=1e-9)
     assert figures["analog_power_uw"] == pytest.approx(1.8 * 1.2, rel=2e-3)
 
 
 def test_sign_of_input_matters():
-    figures = conversion.measure(synthetic_table(13), -180e-9, conversions=1)
+    figures = conversion.measure(synthetic_table(13), -180e-9, conversions=2)
     assert figures["code_error_lsb"] == pytest.approx(13 - 12.8, abs=1e-9)
-    swapped = conversion.measure(synthetic_table(13), 180e-9, conversions=1)
+    swapped = conversion.measure(synthetic_table(13), 180e-9, conversions=2)
     assert swapped["code_error_lsb"] < -200
 
 
 @pytest.mark.parametrize("codes, worst", [([127, 128], -1.0), ([128, 126], -2.0),
                                           ([130, 128], 2.0), ([128, 131], 3.0)])
 def test_first_and_steady_conversions_in_both_orders(codes, worst):
-    figures = conversion.measure(synthetic_table(codes), 0.0)
+    figures = conversion.measure(synthetic_table(codes), 0.0, conversions=3)
     assert figures["code_first"] == codes[0]
     assert figures["code"] == codes[1]
     assert figures["code_error_lsb"] == pytest.approx(worst, abs=1e-9)
@@ -68,30 +74,39 @@ def test_first_and_steady_conversions_in_both_orders(codes, worst):
 
 def test_power_is_that_of_the_last_conversion():
     table = synthetic_table([128, 128], current=1.0e-6, first_current=3.0e-6)
-    figures = conversion.measure(table, 0.0)
+    figures = conversion.measure(table, 0.0, conversions=3)
     assert figures["analog_power_uw"] == pytest.approx(1.8, rel=2e-3)
 
 
 def test_conversions_before_the_step_are_not_read():
     table = synthetic_table([255, 186, 185])
-    figures = conversion.measure(table, 90e-9, conversions=3, step_after=1)
+    figures = conversion.measure(table, 90e-9, conversions=4, step_after=2)
     assert figures["code_first"] == 186
     assert figures["code"] == 185
+    figures = conversion.measure(table, 90e-9, conversions=4, step_after=1)
+    assert figures["code_first"] == 255
     with pytest.raises(ValueError, match="no conversion after"):
-        conversion.measure(table, 90e-9, conversions=3, step_after=3)
+        conversion.measure(table, 90e-9, conversions=4, step_after=4)
+
+
+def test_unreported_first_conversion_is_skipped():
+    table = synthetic_table([131])
+    figures = conversion.measure(table, 0.0, conversions=2)
+    assert figures["code_first"] == 131
+    assert figures["code"] == 131
 
 
 def test_missing_conversion_fails():
     with pytest.raises(ValueError, match="1 conversions in the record, expected 2"):
-        conversion.measure(synthetic_table(128), 0.0)
+        conversion.measure(synthetic_table(128), 0.0, conversions=3)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_reset_level_keeps_worst_in_either_order(order):
     offsets = [0.001, -0.004, 0.002, 0.0, 0.003, -0.001, 0.0, 0.0005][::order]
-    figures = conversion.measure(synthetic_table(128), 0.0, conversions=1)
+    figures = conversion.measure(synthetic_table(128), 0.0, conversions=2)
     assert figures["reset_level_mv"] == pytest.approx(0.0, abs=1e-9)
-    figures = conversion.measure(synthetic_table(128, reset_offsets=offsets), 0.0, conversions=1)
+    figures = conversion.measure(synthetic_table(128, reset_offsets=offsets), 0.0, conversions=2)
     assert figures["reset_level_mv"] == pytest.approx(-4.0, abs=1e-6)
 
 
@@ -110,14 +125,14 @@ def test_bit_between_levels_fails():
     table = synthetic_table(128)
     table["code3"] = np.where(table["code3"] > 0, 0.9, 0.9)
     with pytest.raises(ValueError, match="between levels"):
-        conversion.measure(table, 0.0, conversions=1)
+        conversion.measure(table, 0.0, conversions=2)
 
 
 def test_record_without_valid_fails():
     table = synthetic_table(128)
     table["valid"] = np.zeros_like(table["time"])
     with pytest.raises(ValueError, match="no conversion"):
-        conversion.measure(table, 0.0, conversions=1)
+        conversion.measure(table, 0.0, conversions=2)
 
 
 def write_table(path, table):
@@ -130,6 +145,7 @@ def write_table(path, table):
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     write_table(tmp_path / "conversion.dat", synthetic_table([21, 20]))
+    monkeypatch.setenv("SIGNOFF_CONVERSIONS", "3")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_IIN", "-180e-9")
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
@@ -185,7 +201,7 @@ def test_average_of_ramp():
 
 
 def test_total_power_at_typical_and_zero_input(tmp_path, monkeypatch, capsys):
-    write_table(tmp_path / "conversion.dat", synthetic_table([128, 128], current=1.0e-6))
+    write_table(tmp_path / "conversion.dat", synthetic_table([128], current=1.0e-6))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_IIN", "0")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
