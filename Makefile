@@ -29,6 +29,9 @@ $(BUILD)/gds/%.gds: layout/%.py layout/devices.py
 	mkdir -p $(BUILD)/gds
 	$(KLAYOUT_PYTHON) $<
 
+# the comparator places the stage and switch cells
+$(filter $(BUILD)/gds/stilmon_comp%,$(LAYOUTS)): layout/comp_shapes.py layout/stilmon_comp_stage.py layout/stilmon_comp_switch.py
+
 layout: $(LAYOUTS)
 
 # committed plots for the README, made from the GDS

@@ -29,16 +29,16 @@ xprp plate 0 ref vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 cp plate 0 35f
 xc0 hold1 plate sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 cw1 hold1 0 3f
-xs1 vdda 0 vbn 0 hold1 out1 stilmon_comp_stage wsink=24
+xs1 vdda 0 vbn 0 hold1 out1 stilmon_comp_stage
 xz1 vdda 0 sw1 out1 on 0 stilmon_comp_switch
 lz1 sw1 hold1 1meg
 xc1 hold2 out1 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 cp1 out1 0 5f
 cw2 hold2 0 2f
-xs2 vdda 0 vbn 0 hold2 out2 stilmon_comp_stage wsink=32
+xs2 vdda 0 vbn 0 hold2 out2 stilmon_comp_stage_wide
 xz2 vdda 0 sw2 out2 on 0 stilmon_comp_switch
 lz2 sw2 hold2 1meg
-xs3 vdda 0 vbn vdda out2 out3 stilmon_comp_stage wsink=24
+xs3 vdda 0 vbn vdda out2 out3 stilmon_comp_stage
 
 .control
 set num_threads=1

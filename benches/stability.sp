@@ -69,14 +69,14 @@ cwa hold1a 0 3f
 lbrka hold1a g1a 1meg
 cinja g1a inja 1
 vinja inja 0 dc 0 ac 1
-xs1a vdda 0 vbn 0 g1a out1a stilmon_comp_stage wsink=24
+xs1a vdda 0 vbn 0 g1a out1a stilmon_comp_stage
 xz1a vdda 0 hold1a out1a on 0 stilmon_comp_switch
 xc1a hold2a out1a sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 cp1a out1a 0 5f
 cw2a hold2a 0 2f
-xs2a vdda 0 vbn 0 hold2a out2a stilmon_comp_stage wsink=32
+xs2a vdda 0 vbn 0 hold2a out2a stilmon_comp_stage_wide
 xz2a vdda 0 hold2a out2a on 0 stilmon_comp_switch
-xs3a vdda 0 vbn vdda out2a out3a stilmon_comp_stage wsink=24
+xs3a vdda 0 vbn vdda out2a out3a stilmon_comp_stage
 
 * COPY B, SECOND STAGE LOOP
 rrefb mid refb 2k
@@ -85,7 +85,7 @@ xprpb plateb 0 refb vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 cpb plateb 0 35f
 xc0b hold1b plateb sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 cwb hold1b 0 3f
-xs1b vdda 0 vbn 0 hold1b out1b stilmon_comp_stage wsink=24
+xs1b vdda 0 vbn 0 hold1b out1b stilmon_comp_stage
 xz1b vdda 0 hold1b out1b on 0 stilmon_comp_switch
 xc1b hold2b out1b sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 cp1b out1b 0 5f
@@ -93,9 +93,9 @@ cw2b hold2b 0 2f
 lbrkb hold2b g2b 1meg
 cinjb g2b injb 1
 vinjb injb 0 dc 0 ac 1
-xs2b vdda 0 vbn 0 g2b out2b stilmon_comp_stage wsink=32
+xs2b vdda 0 vbn 0 g2b out2b stilmon_comp_stage_wide
 xz2b vdda 0 hold2b out2b on 0 stilmon_comp_switch
-xs3b vdda 0 vbn vdda out2b out3b stilmon_comp_stage wsink=24
+xs3b vdda 0 vbn vdda out2b out3b stilmon_comp_stage
 
 .control
 set num_threads=1
@@ -104,83 +104,60 @@ set num_threads=1
 option klu
 save v(vrst) v(inm) v(vrst_copy) v(hold1a) v(g1a) v(hold2b) v(g2b)
 
-* RESET STATE
-set state = reset
+* The comparator copies sit in their auto-zero state in both runs, so their
+* loops are read in the first (reset) run only.
+foreach autozero 0 1
+  if $autozero
+    alterparam rston=0
+    alterparam azon=1
+    reset
+    set state = autozero
+  else
+    set state = reset
+  end
   op
   let match = (v(vrst) - v(vrst_copy))*1000
   echo "op_match_{$state}_mv = $&match"
   ac dec 40 10 10g
-  let loop = -v(vrst)/v(inm)
-  let loop_db = db(loop)
-  let loop_deg = 180/pi*cph(loop)
-  let dc_db = loop_db[0]
-  let ugf = 0
-  meas ac ugf when loop_db=0 fall=1
-  meas ac phase_ugf find loop_deg at=ugf
-  let pm = 180 + phase_ugf
-  let ok = ugf gt 0
-  if ok
-    echo "phase_margin_deg = $&pm"
-  else
-    echo "phase_margin_deg = -999"
+  let buffer_{$state} = -v(vrst)/v(inm)
+  set loops = buffer_{$state}
+  if $autozero = 0
+    let stage1 = -v(hold1a)/v(g1a)
+    let stage2 = -v(hold2b)/v(g2b)
+    set loops = ( buffer_reset stage1 stage2 )
   end
-  echo "pm_{$state}_deg = $&pm"
-  echo "ugf_{$state}_hz = $&ugf"
-  echo "loop_gain_{$state}_db = $&dc_db"
 
-* COMPARATOR STAGES
-let t1 = -v(hold1a)/v(g1a)
-let t2 = -v(hold2b)/v(g2b)
-let m1 = abs(t1)
-let m2 = abs(t2)
-let p1 = 180*cph(t1)/pi
-let p2 = 180*cph(t2)/pi
-meas ac dc1 find m1 at=1k
-meas ac dc2 find m2 at=1k
-meas ac fu1 when m1=1 fall=1
-meas ac fu2 when m2=1 fall=1
-meas ac ph1 find p1 at=fu1
-meas ac ph2 find p2 at=fu2
-let pm1 = 180 + ph1
-let pm2 = 180 + ph2
-let g1db = 20*log10(dc1)
-let g2db = 20*log10(dc2)
-let f1m = fu1/1e6
-let f2m = fu2/1e6
-echo "stage1_loop_gain_db = $&g1db"
-echo "stage1_unity_mhz = $&f1m"
-echo "stage1_phase_margin_deg = $&pm1"
-echo "phase_margin_deg = $&pm1"
-echo "stage2_loop_gain_db = $&g2db"
-echo "stage2_unity_mhz = $&f2m"
-echo "stage2_phase_margin_deg = $&pm2"
-echo "phase_margin_deg = $&pm2"
-
-* AUTO-ZERO STATE
-alterparam rston=0
-alterparam azon=1
-reset
-set state = autozero
-  op
-  let match = (v(vrst) - v(vrst_copy))*1000
-  echo "op_match_{$state}_mv = $&match"
-  ac dec 40 10 10g
-  let loop = -v(vrst)/v(inm)
-  let loop_db = db(loop)
-  let loop_deg = 180/pi*cph(loop)
-  let dc_db = loop_db[0]
-  let ugf = 0
-  meas ac ugf when loop_db=0 fall=1
-  meas ac phase_ugf find loop_deg at=ugf
-  let pm = 180 + phase_ugf
-  let ok = ugf gt 0
-  if ok
+  * PHASE MARGINS
+  * The phase is taken continuous from 10 Hz, on the branch where the loop
+  * sits near 0 degrees, and read at the first fall through 0 dB. A loop
+  * without that start or that crossing, or a margin outside +-180 degrees
+  * (a phase that turned more than once below the crossing), stops the run
+  * with an error instead of printing a figure.
+  foreach name $loops
+    let loop = $name
+    let mag_db = db(loop)
+    let phase = 180/pi*cph(loop)
+    let phase = phase - 360*nint(phase[0]/360)
+    let low_db = mag_db[0]
+    let low_deg = phase[0]
+    let high_db = mag_db[length(mag_db) - 1]
+    if (low_db le 0) | (high_db ge 0) | (abs(low_deg) gt 90)
+      echo "Error: the $name loop has no unity-gain crossing from 10 Hz to 10 GHz, $&low_db dB and $&low_deg deg at 10 Hz"
+      quit 1
+    end
+    meas ac unity when mag_db=0 fall=1
+    meas ac phase_unity find phase at=unity
+    let pm = 180 + phase_unity
+    if abs(pm) gt 180
+      echo "Error: the $name loop phase turned more than once below its crossing, $&pm deg of margin"
+      quit 1
+    end
+    let unity_mhz = unity/1e6
+    echo "{$name}_loop_gain_db = $&low_db"
+    echo "{$name}_unity_mhz = $&unity_mhz"
+    echo "{$name}_phase_margin_deg = $&pm"
     echo "phase_margin_deg = $&pm"
-  else
-    echo "phase_margin_deg = -999"
   end
-  echo "pm_{$state}_deg = $&pm"
-  echo "ugf_{$state}_hz = $&ugf"
-  echo "loop_gain_{$state}_db = $&dc_db"
+end
 .endc
 .end

@@ -1,11 +1,13 @@
-import math
 import os
 import sys
 
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import IMPLANT, LICON, MCON, _cuts, mim, mos, new_layout, tap_ring, via_stack
+from comp_shapes import ceil, floor, hull, m2_box, m2_line, m2_run, moved, place, ring, subcell, union, vbox, via
+from devices import IMPLANT, LICON, MCON, _cuts, mim, mos, new_layout, via_stack
+from stilmon_comp_stage import PFET_Y, STAGES, draw as draw_stage, label as label_stage
+from stilmon_comp_switch import draw as draw_switch, label as label_switch
 
 # LOGIC ROW GRID
 # Offsets from the row base: p-tap strip, nfets, gate pads, pfets in the n-well, n-tap strip.
@@ -18,11 +20,6 @@ Y_VDD = 3.50              # n-tap strip bottom
 ROW_H = 4.09              # n-well top
 TRACK = 0.5               # channel pitch
 TRACK_W = 0.2
-
-
-def hull(d, layer, *boxes):
-    return d.box(layer, min(b.left for b in boxes), min(b.bottom for b in boxes),
-                 max(b.right for b in boxes), max(b.top for b in boxes))
 
 
 def tap_strip(d, x1, x2, y, kind):
@@ -38,10 +35,6 @@ def tap_strip(d, x1, x2, y, kind):
     for cx in _cuts(x1 + 0.07, x2 - 0.07, MCON, 0.19, 0.0):
         d.box("mcon", cx - MCON / 2, cy - MCON / 2, cx + MCON / 2, cy + MCON / 2)
     return d.box("m1", x1 + 0.01, cy - 0.115, x2 - 0.01, cy + 0.115)
-
-
-def via(d, x, y, lower="m1", upper="m2"):
-    return via_stack(d, x, y, lower, upper)
 
 
 class Row:
@@ -323,121 +316,51 @@ def logic(d, x0, y=0.0):
     return row, pins, rf
 
 
-def ring(d, b, kind, margin=0.35):
-    """A guard ring with its inner edge margin outside the box b; returns its sides and outline."""
-    # the outline is kept on a 10 nm grid so that the cut rows stay on the 5 nm grid
-    x1, y1 = floor(b.left - margin - TAP_W), floor(b.bottom - margin - TAP_W)
-    x2, y2 = ceil(b.right + margin + TAP_W), ceil(b.top + margin + TAP_W)
-    bottom, top, left, right = tap_ring(d, x1, y1, x2, y2, kind)
-    return {"bottom": bottom, "top": top, "left": left, "right": right,
-            "outline": db.DBox(x1, y1, x2, y2)}
+# GAIN STAGES
+# Each stage cell and the switch cell below it are drawn in one frame, placed
+# at the header's right end hx and the front-end rail by.
 
+def stage(d, cells, name, hx, by, fy, switch=True):
+    cell, inner = cells[name]
+    place(d, cell, hx, by)
+    shift = db.DVector(hx, by)
+    pins = moved({k: v for k, v in inner.items() if isinstance(v, tuple)}, hx, by)
+    pins["pring"] = {k: v.moved(shift) for k, v in inner["pring"].items()}
+    pins["nring"] = {k: v.moved(shift) for k, v in inner["nring"].items()}
+    pins["right"] = pins["pring"]["outline"].right
 
-def floor(v):
-    return math.floor(round(v * 100, 6)) / 100
-
-
-def ceil(v):
-    return math.ceil(round(v * 100, 6)) / 100
-
-
-def union(*boxes):
-    return db.DBox(min(b.left for b in boxes), min(b.bottom for b in boxes),
-                   max(b.right for b in boxes), max(b.top for b in boxes))
-
-
-def vbox(x, y, half=0.16):
-    return db.DBox(x - half, y - half, x + half, y + half)
-
-
-def m2_box(x, y1, y2):
-    return db.DBox(x - 0.07, min(y1, y2) - 0.07, x + 0.07, max(y1, y2) + 0.07)
-
-
-def m2_line(d, x, y1, y2):
-    b = m2_box(x, y1, y2)
-    return d.box("m2", b.left, b.bottom, b.right, b.top)
-
-
-def m2_run(d, x1, x2, y):
-    return d.box("m2", min(x1, x2) - 0.07, y - 0.07, max(x1, x2) + 0.07, y + 0.07)
-
-
-# GAIN STAGE AND ITS AUTO-ZERO SWITCH
-# hx is the left edge of the header pfet, by the bottom of the switch gate pads,
-# yp the bottom of the pfet diffusions. Vertical metal 2 lines at fixed offsets:
-# header gate +0.54, stage input +1.97, sink gate +2.9, output +3.44.
-SINK_Y = 1.5              # sink diffusion above the switch diffusion
-
-
-def stage(d, hx, by, yp, wsink, nf, switch=True):
-    pins = {}
-    parts = []
-
-    # auto-zero switch, dummies at both ends on one diffusion
-    sx, sy = hx + 1.825, by + 0.52
+    # the switch's HOLD and OUT sit under the stage's input and output lines
+    top = pins["OUT"][1]
     if switch:
-        dh = mos(d, "n", sx, sy, 0.42, 0.15, gate="bottom")
-        dm = mos(d, "n", sx + 0.44, sy, 0.42, 0.3, gate="top")
-        do = mos(d, "n", sx + 1.03, sy, 0.42, 0.15, gate="bottom")
-        c0, c1 = dh["sd"]
-        c2, c3 = do["sd"]
-        hull(d, "m1", c0, c1)
-        hull(d, "m1", c2, c3)
-        hull(d, "m1", dh["g"], do["g"])
-        pins["ZSBL"] = (sx + 0.365, sy - 0.385)
-        pins["ZS"] = (sx + 0.88, sy + 0.805)
-        pins["HOLD"] = (hx + 1.97, sy + 0.21)
-        pins["OUT_LOW"] = (hx + 3.44, sy + 0.21)
-        parts += [dh["bbox"], dm["bbox"], do["bbox"], vbox(*pins["ZSBL"])]
+        cell, inner = cells["stilmon_comp_switch"]
+        place(d, cell, hx, by)
+        sw = moved({k: v for k, v in inner.items() if isinstance(v, tuple)}, hx, by)
+        m2_line(d, sw["HOLD"][0], sw["HOLD"][1], pins["IN"][1])
+        m2_line(d, sw["OUT"][0], sw["OUT"][1], top)
+        pins["ZS"], pins["ZSBL"] = sw["ON"], sw["ONBL"]
+        # one implant across the gap between the two rings, which is narrower than the psdm spacing
+        lower = inner["pring"]["outline"].moved(shift)
+        upper = pins["pring"]["outline"]
+        d.box("psdm", lower.left - IMPLANT, lower.top, lower.right + IMPLANT, upper.bottom)
     else:
-        # keeps the ring's lower side on the VSSA rail
-        parts.append(vbox(hx + 2.0, sy - 0.385))
+        m2_line(d, pins["OUT_SINK"][0], pins["OUT_SINK"][1], top)
 
-    # sink, sources at both ends and between finger pairs
-    w = wsink / nf
-    ymn = sy + SINK_Y
-    sink = mos(d, "n", hx + 1.005, ymn, w, 2.0, nf=nf, gate="top")
-    parts.append(sink["bbox"])
-    pins["VB"] = (hx + 2.9, sink["g"].center().y)
-    sources, drains = sink["sd"][0::2], sink["sd"][1::2]
-    out = drains[0].center()
-    pins["OUT_SINK"] = (out.x, out.y)
-    pring = ring(d, union(*parts), "p")
-    for col, side in ((sources[0], pring["left"]), (sources[-1], pring["right"])):
-        cy = col.center().y
-        d.box("m1", min(col.left, side.left), cy - 0.15, max(col.right, side.right), cy + 0.15)
-    # inner sources down to the ring, further drains over to OUT on metal 2
-    for col in sources[1:-1]:
-        d.box("m1", col.left, pring["bottom"].bottom, col.right, col.top)
-    for col in drains[1:]:
-        via(d, col.center().x, out.y)
-    m2_run(d, out.x, drains[-1].center().x, out.y)
-
-    # header and input pfet, gates below
-    head = mos(d, "p", hx, yp, 1.0, 0.5, gate="bottom")
-    amp = mos(d, "p", hx + 1.43, yp, 4.0, 0.5, gate="bottom")
-    link = head["sd"][1]
-    d.box("m1", link.left, link.bottom, amp["sd"][0].right, link.top)
-    pins["HEAD"] = (hx + 0.54, head["g"].center().y)
-    pins["IN"] = (hx + 1.97, amp["g"].center().y)
-    drain = amp["sd"][1]
-    d.box("m1", drain.left, yp + 0.2, hx + 3.6, yp + 0.52)
-    pins["OUT"] = (hx + 3.44, yp + 0.36)
-    d.box("psdm", hx - IMPLANT, yp - IMPLANT, hx + 2.635, yp + 1.0 + IMPLANT)
-    nring = ring(d, union(head["bbox"], amp["bbox"], vbox(*pins["OUT"])), "n")
-    col = head["sd"][0]
-    d.box("m1", nring["left"].left, col.bottom, col.right, col.top)
-    for key in ("HEAD", "IN", "OUT", "VB", "OUT_SINK") + (("ZSBL", "ZS", "HOLD", "OUT_LOW") if switch else ()):
-        via(d, *pins[key])
-    if switch:
-        m2_line(d, hx + 1.97, pins["HOLD"][1], pins["IN"][1])
-        m2_line(d, hx + 3.44, pins["OUT_LOW"][1], pins["OUT"][1])
-    else:
-        m2_line(d, hx + 3.44, pins["OUT_SINK"][1], pins["OUT"][1])
-    pins["pring"], pins["nring"] = pring, nring
-    pins["right"] = pring["outline"].right
+    # sink ring down to the front-end VSSA rail, past the switch ring
+    side = pins["pring"]["left"]
+    d.box("m1", side.left, fy + 0.09, side.right, side.bottom + 0.1)
     return pins
+
+
+def stage_cells(d):
+    cells = {}
+    for name, (wsink, nf) in STAGES.items():
+        sub = subcell(d, name)
+        cells[name] = (sub, draw_stage(sub, wsink, nf))
+        label_stage(sub, cells[name][1])
+    sub = subcell(d, "stilmon_comp_switch")
+    cells["stilmon_comp_switch"] = (sub, draw_switch(sub))
+    label_switch(sub, cells["stilmon_comp_switch"][1])
+    return cells
 
 
 # PLATE SWITCHES
@@ -485,7 +408,6 @@ def plate_switches(d, x0, y0, lift=1.2):
 # end (plate switches, coupling capacitor, three stages), the bias refresh
 # switches and the hold capacitors.
 
-SINKS = ((24, 2), (32, 4), (24, 4))   # XS1 to XS3 sink width and an even finger count
 CHANNEL = 4.5             # first track
 TRACKS = 15
 LEFT = -1.0               # ports on the left edge
@@ -581,14 +503,15 @@ def build():
         down[net] = [ps[net]]
 
     # stages, pfets on one line above the tallest sink
+    cells = stage_cells(d)
     by = fy + 0.785
-    yp = by + 5.58 + max(w / nf for w, nf in SINKS)
+    yp = by + PFET_Y
     hx1 = cx + 23.2
     hx2 = hx1 + 17.1
-    s1 = stage(d, hx1, by, yp, *SINKS[0])
-    s2 = stage(d, hx2, by, yp, *SINKS[1])
-    hx3 = s2["right"] + 1.23   # third n-well 0.16 off the second p-ring
-    s3 = stage(d, hx3, by, yp, *SINKS[2], switch=False)
+    s1 = stage(d, cells, "stilmon_comp_stage", hx1, by, fy)
+    s2 = stage(d, cells, "stilmon_comp_stage_wide", hx2, by, fy)
+    hx3 = s2["right"] + 1.23
+    s3 = stage(d, cells, "stilmon_comp_stage", hx3, by, fy, switch=False)
     c1x, c1y = hx1 + 7.0, by + 3.0
     c1 = mim(d, c1x, c1y, 9, 9)
 
@@ -601,7 +524,7 @@ def build():
     m2_run(d, hx2 + 3.44, hx3 + 1.97, yp + 0.36)
     m2_line(d, hx3 + 1.97, yp + 0.36, s3["IN"][1])
     for net, st in (("HEADB", s1), ("HEADB", s2), ("BUFB", s3)):
-        down.setdefault(net, []).append(st["HEAD"])
+        down.setdefault(net, []).append(st["ENB"])
     for st in (s1, s2):
         down.setdefault("ZS", []).append(st["ZS"])
         down.setdefault("ZSBL", []).append(st["ZSBL"])
@@ -645,7 +568,7 @@ def build():
         dv = mos(d, "n", hx + 2.165, yr, 0.42, 0.3, gate="top")
         sw.append(dv)
         via(d, hx + 2.9, yr + 0.21)
-        m2_line(d, hx + 2.9, st["VB"][1], yr + 0.21)
+        m2_line(d, hx + 2.9, st["VBN"][1], yr + 0.21)
         col = dv["sd"][0]
         d.box("m1", col.left, yr - 0.65, col.right, col.bottom + 0.05)
     vbn = d.box("m1", hx1 + 1.55, yr - 0.65, sw[-1]["sd"][0].right, yr - 0.35)

@@ -86,19 +86,19 @@ XCB3 VB3 VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, the latch input sta
 XC0 HOLD1 PLATE sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF sets switch-charge offset and kT/C
 
 * first stage
-XS1 VDDA VSSA VB1 HEADB HOLD1 OUT1 stilmon_comp_stage wsink=24 $ 2.4 uA, falling lag within a third of a clock at ss, 85 C, 1.62 V
+XS1 VDDA VSSA VB1 HEADB HOLD1 OUT1 stilmon_comp_stage $ 2.4 uA, falling lag within a third of a clock at ss, 85 C, 1.62 V
 XZ1 VDDA VSSA HOLD1 OUT1 ZS ZSBL stilmon_comp_switch
 
 * interstage coupling
 XC1 HOLD2 OUT1 sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 160 fF, well above the second stage gate
 
 * second stage
-XS2 VDDA VSSA VB2 HEADB HOLD2 OUT2 stilmon_comp_stage wsink=32 $ 3.2 uA, slews back from the rail it hits when AZ falls
+XS2 VDDA VSSA VB2 HEADB HOLD2 OUT2 stilmon_comp_stage_wide $ 3.2 uA, slews back from the rail it hits when AZ falls
 XZ2 VDDA VSSA HOLD2 OUT2 ZS ZSBL stilmon_comp_switch
 
 * latch input stage, off during auto-zero so that no mid-rail level reaches the latch
 XGB VDDA VSSA ENS AZB BUFB stilmon_comp_nand2
-XS3 VDDA VSSA VB3 BUFB OUT2 OUT3 stilmon_comp_stage wsink=24 $ 2.4 uA for the falling lag, wider moves its trip point and the offset
+XS3 VDDA VSSA VB3 BUFB OUT2 OUT3 stilmon_comp_stage $ 2.4 uA for the falling lag, wider moves its trip point and the offset
 
 * latch clock
 XIL1 VDDA VSSA LATCH LB stilmon_comp_inv

@@ -1,9 +1,16 @@
-* GAIN STAGE
-.subckt stilmon_comp_stage VDDA VSSA VBN ENB IN OUT wsink=6
+* GAIN STAGES
+* Drawn cells, one for each sink width: XS1 and XS3 take the 24 um stage, XS2 the 32 um one.
+.subckt stilmon_comp_stage VDDA VSSA VBN ENB IN OUT
 XMH S ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ header, long against off-state leakage at ff and 85 C
 XMP OUT IN S VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion for gm/Id near 17
-XMN OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w={wsink} l=2 ad={0.29*wsink} as={0.29*wsink} pd={2*(wsink+0.29)} ps={2*(wsink+0.29)} $ 100 nA/um mirror of VBN
+XMN OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 100 nA/um mirror of VBN, 2.4 uA
 .ends stilmon_comp_stage
+
+.subckt stilmon_comp_stage_wide VDDA VSSA VBN ENB IN OUT
+XMH S ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ header, long against off-state leakage at ff and 85 C
+XMP OUT IN S VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion for gm/Id near 17
+XMN OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 100 nA/um mirror of VBN, 3.2 uA
+.ends stilmon_comp_stage_wide
 
 * AUTO-ZERO SWITCH
 * An nfet alone, since the held level stays below 1.1 V at every corner, and a pfet leaks too much
