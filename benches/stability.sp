@@ -132,7 +132,9 @@ foreach autozero 0 1
   * sits near 0 degrees, and read at the first fall through 0 dB. A loop
   * without that start or that crossing, or a margin outside +-180 degrees
   * (a phase that turned more than once below the crossing), stops the run
-  * with an error instead of printing a figure.
+  * with an error instead of printing a figure. So does a loop gain that
+  * rises 6 dB above its value at 10 Hz, which these low-pass loops only show
+  * when the solver has lost precision beside the breaks.
   foreach name $loops
     let loop = $name
     let mag_db = db(loop)
@@ -141,8 +143,13 @@ foreach autozero 0 1
     let low_db = mag_db[0]
     let low_deg = phase[0]
     let high_db = mag_db[length(mag_db) - 1]
+    let peak_db = vecmax(mag_db)
     if (low_db le 0) | (high_db ge 0) | (abs(low_deg) gt 90)
-      echo "Error: the $name loop has no unity-gain crossing from 10 Hz to 10 GHz, $&low_db dB and $&low_deg deg at 10 Hz"
+      echo "Error: the $name loop does not fall through 0 dB from 10 Hz to 10 GHz, $&low_db dB and $&low_deg deg at 10 Hz, $&high_db dB at 10 GHz"
+      quit 1
+    end
+    if peak_db gt low_db + 6
+      echo "Error: the $name loop gain rises to $&peak_db dB from $&low_db dB at 10 Hz"
       quit 1
     end
     meas ac unity when mag_db=0 fall=1
