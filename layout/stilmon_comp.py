@@ -318,7 +318,7 @@ def logic(d, x0, y=0.0):
 
 # GAIN STAGES
 # Each stage cell and the switch cell below it are drawn in one frame, placed
-# at the header's right end hx and the front-end rail by.
+# with its origin at the header's left end hx and the front-end rail by.
 
 def stage(d, cells, name, hx, by, fy, switch=True):
     cell, inner = cells[name]

@@ -5,7 +5,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from comp_shapes import m2_line, m2_run, ring, union, vbox, via
 from devices import IMPLANT, mos, new_layout
 
-# The frame is shared with stilmon_comp_switch: x from the header's right
+# The frame is shared with stilmon_comp_switch: x from the header's left
 # end, y from the front-end rail below the switch. Vertical metal 2 lines at
 # fixed x: stage input 1.97, sink gate 2.9, output 3.44.
 HEADER_L = 0.5

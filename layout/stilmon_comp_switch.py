@@ -5,7 +5,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from comp_shapes import hull, ring, union, vbox, via
 from devices import mos, new_layout
 
-# Drawn in the stage's frame: x from the stage's header, y from the front-end
+# Drawn in the stage's frame: x from the header's left end, y from the front-end
 # rail, so that HOLD and OUT sit under the stage's input and output lines.
 X = 1.825                 # diffusion left edge
 Y = 0.52                  # diffusion bottom
