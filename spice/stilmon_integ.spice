@@ -14,10 +14,10 @@ XME8 OFFDB OFFD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 
 * BIAS
 * The VBN mirror is switched at its drain so that VBN sees no source swing.
-XMB1 NBIAS VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ 120 nA at 100 nA/um, so the offset with VRST alone stays near its reset value
+XMB1 NBIAS VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ 60 nA at 100 nA/um, enough for VRST alone
 XMB2 PB EN NBIAS VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drain switch
-* BOOST (RST) adds 0.13 uA while INT hangs on VRST, which puts the current where the 32 pF load is.
-XMB7 NBOOST VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ 0.13 uA at 100 nA/um, the same 0.25 uA total in reset
+* BOOST (RST) adds 0.19 uA while INT hangs on VRST, which puts the current where the 32 pF load is.
+XMB7 NBOOST VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38  $ 0.19 uA at 100 nA/um
 XMB8 NBOOSTE BOOST NBOOST VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drain switches
 XMB9 PB EN NBOOSTE VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch
 XMB3 PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, so PB reaches its level fast
