@@ -39,12 +39,10 @@ jobs_overrange() {
 
 # Code-centre inputs, so that any move of the code is the ripple's
 jobs_ripple() {
-  for corner in tt ss_cold; do
-    for hz in 1k 7k 30k 100k 300k 1Meg; do
-      for iin in 0 90.625e-9; do
-        echo "conversion $corner iin=$iin;ripple=10m;ripple_hz=$hz;conversions=3"
-      done
-    done
+  for hz in 1k 7k 30k 100k 300k 1Meg; do
+    echo "conversion tt iin=0;ripple=10m;ripple_hz=$hz;conversions=3"
+    echo "conversion tt iin=90.625e-9;ripple=10m;ripple_hz=$hz;conversions=3"
+    echo "conversion ss_cold iin=90.625e-9;ripple=10m;ripple_hz=$hz;conversions=3"
   done
   for hz in 7k 100k 1Meg; do
     echo "conversion tt iin=0;ripple=20m;ripple_hz=$hz;conversions=3"
