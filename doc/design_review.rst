@@ -359,3 +359,18 @@ integrator and macro, and four channels) and are not in this table yet.
      - Rows ``logic_flow`` (slack, violations) and
        ``total_power_stretch``. Fault ``control_gate_late`` with the
        existing logic faults. The note on the clock gating.
+   * - R5-11
+     - VRST was driven from VMID (VDDA/2) both in the reset and for the
+       auto-zero, so a change of VDDA between the two shifted the threshold
+       against INT's reset level by half of it (6.25 mV of change is one
+       LSB). Conversions at tt with 10 mV peak of VDDA ripple between 7 and
+       300 kHz moved by −2 to +3 LSB.
+     - serious
+     - The reset buffer follows a VMID sample taken on 1 pF while RST is
+       high, so both levels come from one sample on VSSA. A 20 mV VDDA step
+       between reset and auto-zero now shifts the threshold by 0.09 to
+       0.16 mV (9.5 to 9.9 mV before). The sample settles over the first
+       conversion after reset, which raises no VALID.
+     - Row ``supply_threshold`` (every corner). The ripple runs of
+       ``make ripple`` and the note on supply rejection. The note on the
+       power-up state.

@@ -25,8 +25,8 @@ Unless stated, the figures come from CI: the clean-clone `.ci/run` of commit 97f
 | TRIM[3:0] | analog core | in | static sink trim, mid code 8 (1000b) |
 | CLK | sequencer | in | 4 MHz conversion clock |
 | RST_N | sequencer | in | asynchronous reset, active low |
-| CODE[7:0] | sequencer | out | last finished conversion |
-| VALID | sequencer | out | high for one clock at the end of every conversion, the first after reset included |
+| CODE[7:0] | sequencer | out | last valid conversion, 0 until the first VALID |
+| VALID | sequencer | out | high for one clock at the end of every conversion except the first after reset |
 
 Between the sequencer and the core:
 
@@ -74,7 +74,11 @@ The plot is the sequencer's outputs over the first trial, recorded from the Icar
 
 ### Power-up and the first conversion
 
-While RST_N is low the sequencer holds RST open and the cell dumps both of its currents, so only the sensor moves INT, which runs to a rail (a junction drop beyond it) within about 0.35 ms at 180 nA. The first reset after RST_N rises brings INT back to VRST within its six clocks from either rail, so the first conversion after reset is valid and VALID rises at its end. The conversion bench starts every run this way and reads the first and the second conversion.
+While RST_N is low the sequencer holds RST open and the cell dumps both of its currents, so only the sensor moves INT, which runs to a rail (a junction drop beyond it) within about 0.35 ms at 180 nA. The first reset after RST_N rises brings INT back to VRST within its six clocks from either rail. The reset buffer follows a sample of VMID that is taken in every reset and is empty at power-up, so it settles over the resets of the first conversion. The first conversion after reset therefore loads no code and raises no VALID, and the first valid code is that of the second conversion, 1052 µs after RST_N rises. The conversion bench starts every run this way and reads the second conversion.
+
+### Supply rejection
+
+INT's reset level and the comparator's threshold come from one sample of VMID, held on a VSSA-referenced capacitor from the reset to the strobe, so the supply can move within a trial without moving the decision. A 20 mV step of VDDA between a trial's reset and its auto-zero shifts the threshold against INT's reset level by 0.11 mV at tt, 0.09 mV at ss_cold and 0.16 mV at ff_hot (0.05 LSB at most, project row `supply_threshold`, schematic integrator on commit d07f85f). The same step moved it by 9.5 to 9.9 mV when the buffer followed VMID directly. Conversions with VDDA ripple are recorded in the note on supply rejection.
 
 ### Input rate
 

@@ -6,10 +6,12 @@ stilmon_integ holds the 30 pF integration capacitor, the reset switch between IN
 
 | Subcircuit | Ports | Contents |
 |---|---|---|
-| stilmon_integ | VDDA VSSA VBN VMID RST BUF_EN INT VRST | the three parts below, VRST tied to the inverting input |
+| stilmon_integ | VDDA VSSA VBN VMID RST BUF_EN INT VRST | the three parts below, VRST tied to the inverting input, and the VMID sample (switch, dummy and 1 pF on HELD) that the buffer follows |
 | stilmon_integ_buffer | VDDA VSSA VBN VMID BUF_EN BOOST INM OUT | enable logic, bias, class-AB transconductor, 4.8 pF reservoir on OUT |
-| stilmon_integ_switch | VDDA VSSA RST INT VRST | transmission gate (NMOS 128 um, PMOS 128 um), charge dummies, drivers |
+| stilmon_integ_switch | VDDA VSSA RST INT VRST RSTD DN | transmission gate (NMOS 128 um, PMOS 128 um), charge dummies, drivers, whose NMOS drive RSTD and dummy drive DN also gate the VMID sample |
 | stilmon_integ_array | INT VSSA | 17 MIM units of 30 x 29 um, 29.9 pF at tt |
+
+The buffer follows a copy of VMID that an nfet switch takes onto 1 pF while RST is high, not VMID itself, so the reset level of INT and the level that VRST is driven back to for the auto-zero come from one sample and a supply change within the trial cannot move the threshold (the note on supply rejection).
 
 The buffer is a single-stage, load-compensated follower. The 32 pF on INT (and the reservoir when RST is low) sets the dominant pole, so no Miller capacitor is needed and the output stage does not need the milliamps of quiescent current that a two-stage amplifier would need to push its second pole above the crossover with 32 pF.
 
