@@ -37,7 +37,7 @@ The swap charge of a window is not proportional to its swap count s, because the
 | model_sine | The blocks characterised at the corner, then 4096 conversions of a 90 % full-scale sine with 3 cycles, and the SNDR from an FFT (`stilmon/spectrum.py`) |
 | model_mismatch | For each of 30 fixed-seed mismatch samples at every corner: the up and sink currents of the extracted bias and cell at mid trim and at the best trim code (`benches/cell_mismatch.sp`), then one model conversion at −180, 0 and +180 nA with that sample's currents at its best code, and the code error before and after rounding |
 | model_match | At tt, the model and the transistors at the same input, both made in the run, two conversions each, and the difference of the second codes |
-| logic_bench | `benches/logic_bench.sv`: the sequencer around the model in Icarus, checked clock by clock against the control table and the DDPM pattern, codes at twenty inputs against the ideal, VALID every 2104 clocks, and a reset in the middle of a conversion with every output checked for X and Z |
+| logic_bench | `benches/logic_bench.sv`: the sequencer around the model in Icarus, checked clock by clock against the control table and the DDPM pattern, codes at twenty inputs against the ideal, VALID every 2104 clocks from the second conversion after reset, and a reset in the middle of a conversion with every output checked for X and Z |
 | logic_flow | `flow/run.sh`: Yosys and the stock OpenROAD flow at 4 MHz, timed at the slow and fast Liberty corners with a 5 % derate, and the sequencer's power from OpenSTA at typical with the activity of one conversion |
 
 `make model-records` runs the model's linearity from a slow ramp and a 16384-conversion spectrum at each corner outside CI, and copies their tables to `doc/data/`. `make plots` draws the datasheet's plots from those tables.
@@ -54,7 +54,7 @@ The swap charge of a window is not proportional to its swap count s, because the
 | stilmon_seq | `rtl/stilmon_seq.sv`, `rtl/stilmon_clock_gate.sv` | Trial counter, DDPM steering on the bit-reversed window count, SAR register, CODE and VALID, with three kit clock gates for every register that changes only on known clocks |
 | stilmon_model | `model/stilmon_model.sv` | Real-number model of the analog core for Icarus, with its figures taken from the block benches at each corner |
 
-Each trial is 263 clocks. INT is reset to VRST for clocks 0 to 5, the window runs from the release of RST to the rising edge of LATCH (256 clocks), the comparator auto-zeros on VRST in clocks 256 to 260 and reads INT in clock 261, and LATCH strobes it at clock 262. Clock 261 is also the last window clock, and it is idle: no feedback current moves INT while the comparator decides. A conversion is 2104 clocks (526 µs), and VALID is high for one clock at the end of every conversion. The design notes in `doc/notes/` describe each block, and `doc/design_review.rst` lists the review findings and what covers them.
+Each trial is 263 clocks. INT is reset to VRST for clocks 0 to 5, the window runs from the release of RST to the rising edge of LATCH (256 clocks), the comparator auto-zeros on VRST in clocks 256 to 260 and reads INT in clock 261, and LATCH strobes it at clock 262. Clock 261 is also the last window clock, and it is idle: no feedback current moves INT while the comparator decides. A conversion is 2104 clocks (526 µs), and VALID is high for one clock at the end of every conversion except the first after reset, while the reset buffer's VMID sample settles. The design notes in `doc/notes/` describe each block, and `doc/design_review.rst` lists the review findings and what covers them.
 
 ## Layout
 
