@@ -27,7 +27,6 @@ XMB5 DB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 XMB6 PB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak release
 * ENB falls at wake-up and throws PB most of the way to its level, which saves about 50 ns.
 XCB1 PB ENB sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ about 20 fF, near the PB node capacitance
-Cp_cb1 ENB VSSA 2f  $ bottom-plate estimate of XCB1
 
 * SINK SIDE FVF
 XMA1 DA VMID SA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ follower, one unit, 0.26 uA in reset
@@ -74,25 +73,6 @@ XCR1 OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ 1.6 pF each
 XCR2 OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCR3 OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
-* WIRE ESTIMATES
-Cw_enb ENB VSSA 2f
-Cw_en EN VSSA 2f
-Cw_offd OFFD VSSA 2f
-Cw_offdb OFFDB VSSA 2f
-Cw_nbias NBIAS VSSA 2f
-Cw_nboost NBOOST VSSA 2f
-Cw_nbooste NBOOSTE VSSA 1f
-Cw_pb PB VSSA 2f
-Cw_da DA VSSA 2f
-Cw_db DB VSSA 2f
-Cw_sa SA VSSA 2f
-Cw_sb SB VSSA 2f
-Cw_ta TA VSSA 2f
-Cw_tb TB VSSA 2f
-Cw_pa PA VSSA 2f
-Cw_qb QB VSSA 2f
-Cw_na NA VSSA 2f
-Cw_out OUT VSSA 10f
 .ends stilmon_integ_buffer
 
 .subckt stilmon_integ_switch VDDA VSSA RST INT VRST RSTD DN
@@ -122,11 +102,6 @@ XMS2 INT RSTB VRST VDDA sky130_fd_pr__pfet_01v8 w=128 l=0.15 ad=37.12 as=37.12 p
 XMS3 INT DN INT VSSA sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ half the main NMOS width, one side of its channel charge
 XMS4 INT DP INT VDDA sky130_fd_pr__pfet_01v8 w=96 l=0.15 ad=27.84 as=27.84 pd=192.58 ps=192.58  $ wider than half, see below
 
-* WIRE ESTIMATES
-Cw_rstb RSTB VSSA 5f
-Cw_rstd RSTD VSSA 5f
-Cw_dn DN VSSA 3f
-Cw_dp DP VSSA 3f
 .ends stilmon_integ_switch
 
 .subckt stilmon_integ_array INT VSSA
@@ -164,7 +139,4 @@ XMH VMID RSTD HELD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=
 XMHD HELD DN HELD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ half the main area, takes its channel charge
 XCH HELD VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, small beside the 1.6 pF on VMID so the sample settles within the first conversion
 
-Cw_held HELD VSSA 3f  $ wire estimate
-Cw_int INT VSSA 20f  $ wire estimate
-Cw_vrst VRST VSSA 10f  $ wire estimate
 .ends stilmon_integ

@@ -1,0 +1,367 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from devices import mim, mos, new_layout, tap_ring, via_stack
+
+layout, d = new_layout("stilmon_integ")
+
+XMB1_W = 0.6   # buffer bias, VRST alone
+XMB7_W = 1.9   # buffer boost while RST is high
+
+TRACK = 0.3
+GAP = 3.0      # diffusion to diffusion along a row
+EXIT = 0.6     # column exits beside the diffusion
+
+# FLOORPLAN
+# NMOS row at the bottom, a channel of metal 3 tracks, the PMOS row with the
+# reset switch at its right end, and the capacitors on one metal 3 VSSA plate.
+N_TOP = 9.0
+Y_N = 1.0
+P_Y = 33.2
+Y_P = P_Y + 1.5
+P_TOP = 43.8
+ROW_END = 214.0
+CAP_Y = 45.5
+CAP_PITCH_X = 31.3
+CAP_PITCH_Y = 30.0
+CAP_X = 2.0
+SHEET_Y = 44.6
+
+NETS = ["RST", "BUF_EN", "VBN", "OFFD", "EN", "NBIAS", "NBOOST", "NBOOSTE", "DA", "PB",
+        "DB", "SA", "TA", "SB", "ENB", "TB", "PA", "QB", "NA", "SHIELD_LO", "HELD",
+        "SHIELD_HI", "VMID", "VRST", "OFFDB", "RSTB", "RSTD", "DN", "DP"]
+TRACK_Y = {net: 9.8 + 0.8 * i for i, net in enumerate(NETS)}
+
+
+def vline(layer, x, y1, y2, w=TRACK):
+    return d.box(layer, x - w / 2, min(y1, y2) - w / 2, x + w / 2, max(y1, y2) + w / 2)
+
+
+def hline(layer, y, x1, x2, w=TRACK):
+    return d.box(layer, min(x1, x2) - w / 2, y - w / 2, max(x1, x2) + w / 2, y + w / 2)
+
+
+def tie_gate(column, gate):
+    top = gate.top if gate.bottom > column.top else column.top
+    bottom = column.bottom if gate.bottom > column.top else gate.bottom
+    d.box("m1", column.left, bottom, column.right, top)
+    d.box("m1", min(column.left, gate.right - 0.3), gate.bottom, max(column.right, gate.left + 0.3), gate.top)
+
+
+# CHANNEL STUBS
+# NMOS pins rise to their tracks on metal 2, PMOS and switch pins drop on
+# metal 4, so the two sides never cross.
+stubs = []
+
+
+def stub(net, x, y, layer):
+    for other in stubs:
+        if other[3] == layer and abs(other[1] - x) < 0.75:
+            lo, hi = sorted((other[2], TRACK_Y[other[0]]))
+            if min(y, TRACK_Y[net]) < hi + 0.6 and max(y, TRACK_Y[net]) > lo - 0.6:
+                raise ValueError(f"{net} at {x:.2f} runs into {other[0]} at {other[1]:.2f}")
+    stubs.append((net, x, y, layer))
+
+
+class Device:
+    def __init__(self, row, kind, x, w, l, nf=1):
+        self.row = row
+        gate = "top" if row == "n" else "bottom"
+        y = Y_N if row == "n" else Y_P
+        self.m = mos(d, kind, x, y, w, l, nf=nf, gate=gate)
+        self.sd = self.m["sd"]
+        self.bar = self.m["g"]
+        self.diff = self.m["diff"]
+
+    def pin(self, net, x, y, lower="m1"):
+        if self.row == "n":
+            if lower == "m1":
+                via_stack(d, x, y, "m1", "m2")
+            stub(net, x, y, "m2")
+        else:
+            via_stack(d, x, y, lower, "m4")
+            stub(net, x, y, "m4")
+
+    def gate(self, net, x=None):
+        bar = self.bar
+        cx = bar.center().x if x is None else x
+        if x is not None:
+            d.box("m1", min(bar.left, x - 0.16), bar.bottom, max(bar.right, x + 0.16), bar.top)
+        y = bar.top + 0.1 if self.row == "n" else bar.bottom - 0.1
+        self.pin(net, cx, y)
+
+    def column(self, index, net, side=None):
+        col = self.sd[index]
+        y = col.center().y
+        if side is None:
+            self.pin(net, col.center().x, y)
+            return
+        x = self.diff.left - EXIT if side == "left" else self.diff.right + EXIT
+        d.box("m1", min(x, col.left), y - 0.115, max(x, col.right), y + 0.115)
+        self.pin(net, x, y)
+
+    def rail(self, *indices):
+        for index in indices:
+            col = self.sd[index]
+            if self.row == "n":
+                d.box("m1", col.left, 0.09, col.right, col.top)
+            else:
+                d.box("m1", col.left, col.bottom, col.right, P_TOP - 0.09)
+
+    def strap(self, indices, y, net, side):
+        for index in indices:
+            via_stack(d, self.sd[index].center().x, y, "m1", "m2")
+        x = self.diff.left - EXIT if side == "left" else self.diff.right + EXIT
+        xs = [self.sd[i].center().x for i in indices] + [x]
+        hline("m2", y, min(xs), max(xs))
+        self.pin(net, x, y, lower="m2")
+
+    def diode(self, index):
+        tie_gate(self.sd[index], self.bar)
+
+
+class Row:
+    def __init__(self, row, x):
+        self.row, self.x = row, x
+
+    def place(self, kind, w, l, nf=1, gap=GAP):
+        device = Device(self.row, kind, self.x, w, l, nf)
+        self.x = device.diff.right + gap
+        return device
+
+
+def simple(device, drain, gate):
+    """Source on the left column to the rail, drain out to the right."""
+    device.rail(0)
+    device.gate(gate)
+    device.column(1, drain, "right")
+
+
+def stacked(device, left, gate, right):
+    device.column(0, left, "left")
+    device.gate(gate)
+    device.column(1, right, "right")
+
+
+# RINGS
+n_ring = tap_ring(d, 0, 0, ROW_END, N_TOP, "p")
+p_ring = tap_ring(d, 0, P_Y, 199.36, P_TOP, "n")
+s_ring = tap_ring(d, 200.86, P_Y, 215.0, P_TOP, "p")
+
+# NMOS ROW
+n = Row("n", 15.0)
+simple(n.place("n", 0.5, 0.5), "ENB", "BUF_EN")       # XME1
+simple(n.place("n", 0.5, 0.5), "EN", "ENB")           # XME3
+simple(n.place("n", 0.5, 0.5), "OFFD", "EN")          # XME5
+simple(n.place("n", 0.5, 0.5), "OFFDB", "OFFD")       # XME7
+simple(n.place("n", 0.5, 0.5), "NA", "OFFD")          # XMK3
+simple(n.place("n", 4.0, 0.15), "TA", "OFFDB")        # XMK1
+simple(n.place("n", 4.0, 0.15), "TB", "OFFDB")        # XMK2
+simple(n.place("n", XMB1_W, 2.0), "NBIAS", "VBN")     # XMB1
+stacked(n.place("n", 1.0, 0.15), "NBIAS", "EN", "PB")          # XMB2
+simple(n.place("n", XMB7_W, 2.0), "NBOOST", "VBN")    # XMB7
+stacked(n.place("n", 1.0, 0.15), "NBOOST", "RST", "NBOOSTE")   # XMB8
+stacked(n.place("n", 1.0, 0.15), "NBOOSTE", "EN", "PB")        # XMB9
+stacked(n.place("n", 6.0, 0.5), "TA", "DA", "SA")              # XMA3
+stacked(n.place("n", 1.0, 0.5), "SA", "HELD", "DA")            # XMA1
+xma20 = n.place("n", 1.0, 0.5, nf=3)
+xma20.strap([0, 2], Y_N + 0.25, "SA", "left")
+xma20.strap([1, 3], Y_N + 0.75, "PA", "right")
+xma20.gate("VRST")
+stacked(n.place("n", 1.0, 0.15), "HELD", "EN", "HELD")         # XMQ1, VMID kick
+stacked(n.place("n", 0.42, 0.3), "VMID", "RSTD", "HELD")       # XMH
+stacked(n.place("n", 0.42, 0.15), "HELD", "DN", "HELD")        # XMHD
+xma50 = n.place("n", 1.0, 0.5, nf=3)
+xma50.strap([0, 2], Y_N + 0.25, "SB", "left")
+xma50.strap([1, 3], Y_N + 0.75, "QB", "right")
+xma50.gate("HELD")
+stacked(n.place("n", 1.0, 0.5), "SB", "VRST", "DB")            # XMA4
+stacked(n.place("n", 6.0, 0.5), "TB", "DB", "SB")              # XMA6
+xmc3 = n.place("n", 1.0, 0.35)
+xmc3.rail(0)
+xmc3.diode(1)
+xmc3.gate("NA")
+xmn0 = n.place("n", 1.0, 0.35, nf=20)
+xmn0.rail(*range(0, 21, 2))
+xmn0.strap(list(range(1, 21, 2)), Y_N + 0.5, "VRST", "right")
+xmn0.gate("NA")
+simple(n.place("n", 6.0, 0.35), "RSTB", "RST")        # XMD1
+simple(n.place("n", 6.0, 0.35), "RSTD", "RSTB")       # XMD3
+simple(n.place("n", 3.0, 0.35), "DN", "RSTD")         # XMD5
+simple(n.place("n", 3.0, 0.35), "DP", "DN")           # XMD7
+assert n.x < ROW_END - 1.0
+
+# PMOS ROW
+p = Row("p", 31.0)
+simple(p.place("p", 1.0, 0.5), "ENB", "BUF_EN")       # XME2
+simple(p.place("p", 1.0, 0.5), "EN", "ENB")           # XME4
+simple(p.place("p", 0.42, 8.0), "OFFD", "EN")         # XME6, clamp delay
+simple(p.place("p", 1.0, 0.5), "OFFDB", "OFFD")       # XME8
+simple(p.place("p", 0.5, 0.5), "PA", "OFFDB")         # XMK4
+simple(p.place("p", 0.5, 0.5), "QB", "OFFDB")         # XMK5
+simple(p.place("p", 0.42, 4.0), "PB", "EN")           # XMB6
+xmb3 = p.place("p", 1.0, 1.0)
+xmb3.rail(0)
+xmb3.diode(1)
+xmb3.gate("PB")
+simple(p.place("p", 1.0, 1.0), "DA", "PB")            # XMB4
+simple(p.place("p", 1.0, 1.0), "DB", "PB")            # XMB5
+xmc10 = p.place("p", 2.0, 0.5, nf=2)
+xmc10.rail(0, 2)
+xmc10.diode(1)
+xmc10.gate("PA")
+simple(p.place("p", 2.0, 0.5), "NA", "PA")            # XMC2
+xmc4 = p.place("p", 2.0, 0.35)
+xmc4.rail(0)
+xmc4.diode(1)
+xmc4.gate("QB")
+xmp0 = p.place("p", 2.0, 0.35, nf=10)
+xmp0.rail(*range(0, 11, 2))
+xmp0.strap(list(range(1, 11, 2)), Y_P + 1.0, "VRST", "right")
+xmp0.gate("QB")
+for drain, gate in (("RSTB", "RST"), ("RSTD", "RSTB")):  # XMD2, XMD4
+    driver = p.place("p", 6.0, 0.35, nf=2)
+    driver.rail(0, 2)
+    driver.column(1, drain)
+    driver.gate(gate, driver.diff.left - EXIT)
+simple(p.place("p", 6.0, 0.35), "DN", "RSTD")         # XMD6
+simple(p.place("p", 6.0, 0.35), "DP", "DN")           # XMD8
+assert p.x < 184.46 - 1.0
+
+# RESET SWITCH
+# Main devices and dummies share one INT strap at the top of the diffusion,
+# away from the gate bars at the bottom, and INT rises from its right end
+# straight into the array. VRST runs on a lower strap.
+INT_Y = Y_P + 6.3
+VRST_Y = Y_P + 1.7
+xms4 = Device("p", "p", 184.46, 8.0, 0.15, nf=12)
+xms2 = Device("p", "p", 191.03, 8.0, 0.15, nf=16)
+xms1 = Device("s", "n", 201.86, 8.0, 0.15, nf=16)
+xms3 = Device("s", "n", 210.19, 8.0, 0.15, nf=8)
+for device, gate in ((xms4, "DP"), (xms2, "RSTB"), (xms1, "RSTD"), (xms3, "DN")):
+    device.gate(gate)
+for dummy in (xms4, xms3):
+    top = dummy.diff.top + 0.3
+    for col in dummy.sd:
+        d.box("m1", col.left, col.bottom, col.right, top + 0.3)
+    d.box("m1", dummy.sd[0].left, top, dummy.sd[-1].right, top + 0.3)
+INT_X = 216.0
+RIGHT = CAP_X + 6 * CAP_PITCH_X + 30.0 + 0.14
+int_xs = []
+vrst_xs = []
+for device in (xms4, xms2, xms1, xms3):
+    for index, col in enumerate(device.sd):
+        if index % 2 == 0:
+            via_stack(d, col.center().x, INT_Y, "m1", "m2")
+            int_xs.append(col.center().x)
+        elif device in (xms2, xms1):
+            via_stack(d, col.center().x, VRST_Y, "m1", "m2")
+            vrst_xs.append(col.center().x)
+hline("m2", INT_Y, min(int_xs), INT_X)
+via_stack(d, INT_X, INT_Y, "m2", "m4")
+int_pin = d.box("m4", INT_X - 0.25, INT_Y - 0.5, RIGHT, CAP_Y + 1.0)
+vrst_pin = hline("m2", VRST_Y, min(vrst_xs), RIGHT - 0.15)
+via_stack(d, 200.11, VRST_Y, "m2", "m4")
+stub("VRST", 200.11, VRST_Y, "m4")
+
+# SWITCH RING TO THE PLATE
+for x in (203.0, 208.0):
+    via_stack(d, x, s_ring[1].center().y, "m1", "m3")
+    vline("m3", x, s_ring[1].center().y, SHEET_Y + 0.3, 0.5)
+
+# CAPACITORS
+# Slots of 31.3 by 30 um: hold and reservoir in the bottom row at the left,
+# INT everywhere else, so INT meets the switch at the bottom right.
+sheet = d.box("m3", 0.6, SHEET_Y, RIGHT, CAP_Y + 2 * CAP_PITCH_Y + 29.14)
+slots = {}
+for row in range(3):
+    for column in range(7):
+        x, y = CAP_X + column * CAP_PITCH_X, CAP_Y + row * CAP_PITCH_Y
+        if row == 0 and column == 0:
+            slots[row, column] = ("HELD", mim(d, x, y, 22.0, 22.0))
+        elif row == 0 and column <= 3:
+            slots[row, column] = ("VRST", mim(d, x, y, 28.0, 28.0))
+        else:
+            slots[row, column] = ("INT", mim(d, x, y, 30.0, 29.0))
+
+# plates of one net joined on metal 4 across the gaps
+for (row, column), (net, cap) in slots.items():
+    right = slots.get((row, column + 1))
+    if right and right[0] == net:
+        top, other = cap["top"], right[1]["top"]
+        d.box("m4", top.right - 0.5, top.center().y - 1.0, other.left + 0.5, top.center().y + 1.0)
+    above = slots.get((row + 1, column))
+    if above and above[0] == net:
+        top, other = cap["top"], above[1]["top"]
+        d.box("m4", top.center().x - 1.0, top.top - 0.5, top.center().x + 1.0, other.bottom + 0.5)
+
+# hold and reservoir plates down to their tracks
+held_x, vrst_x = 12.5, 28.0
+stub("HELD", held_x, slots[0, 0][1]["top"].bottom + 0.5, "m4")
+top = slots[0, 1][1]["top"]
+d.box("m4", vrst_x - 0.15, CAP_Y + 1.0, top.left + 0.5, CAP_Y + 3.0)
+stub("VRST", vrst_x, CAP_Y + 1.5, "m4")
+
+# VSSA from the NMOS ring up to the plate
+riser_x = 7.8
+via_stack(d, riser_x, n_ring[1].center().y, "m1", "m2")
+vline("m2", riser_x, n_ring[1].center().y, SHEET_Y + 0.4)
+via_stack(d, riser_x, SHEET_Y + 0.4, "m2", "m3")
+
+# BUFFER DELAY AND KICK CAPACITORS
+# Both sit at the left end of the channel, 1.34 um clear of other metal 3 (capm.11).
+xce1 = mim(d, 1.8, TRACK_Y["OFFD"] - 2.0, 4.0, 4.0)
+xcb1 = mim(d, 1.8, TRACK_Y["PB"] - 1.0, 3.0, 3.0)
+for cap, net in ((xce1, "OFFD"), (xcb1, "PB")):
+    y = TRACK_Y[net]
+    d.box("m4", cap["top"].right - 0.5, y - 0.25, 7.75, y + 0.25)
+    via_stack(d, 7.5, y, "m3", "m4")
+    stub(net, 7.5, y, "m4")
+land = xce1["bottom"]
+vline("m2", land.center().x, land.bottom + 0.2, n_ring[1].center().y)
+via_stack(d, land.center().x, n_ring[1].center().y, "m1", "m2")
+land = xcb1["bottom"]
+vline("m2", land.center().x, land.top - 0.2, TRACK_Y["ENB"])
+via_stack(d, land.center().x, TRACK_Y["ENB"], "m2", "m3")
+stub("ENB", land.center().x, TRACK_Y["ENB"], "m2")
+
+# SHIELDS
+# VSSA tracks on both sides of HELD.
+shield_x = 13.3
+via_stack(d, shield_x, n_ring[1].center().y, "m1", "m2")
+vline("m2", shield_x, n_ring[1].center().y, TRACK_Y["SHIELD_HI"])
+for net in ("SHIELD_LO", "SHIELD_HI"):
+    via_stack(d, shield_x, TRACK_Y[net], "m2", "m3")
+    stub(net, shield_x, TRACK_Y[net], "m2")
+    hline("m3", TRACK_Y[net], shield_x, 180.0)
+
+# PORT DROPS
+port_pins = {}
+for net, x in (("RST", 9.0), ("BUF_EN", 10.0), ("VBN", 11.0), ("VMID", 12.0)):
+    via_stack(d, x, TRACK_Y[net], "m2", "m3")
+    stub(net, x, TRACK_Y[net], "m2")
+    vline("m2", x, 0.15, TRACK_Y[net])
+    port_pins[net] = d.box("m2", x - 0.15, 0.0, x + 0.15, 0.6)
+
+# TRACKS AND STUBS
+for net in NETS:
+    xs = [x for name, x, _, _ in stubs if name == net]
+    hline("m3", TRACK_Y[net], min(xs), max(xs))
+for net, x, y, layer in stubs:
+    if abs(y - TRACK_Y[net]) > 1e-6:
+        vline(layer, x, y, TRACK_Y[net])
+        if layer == "m2":
+            via_stack(d, x, TRACK_Y[net], "m2", "m3")
+        else:
+            via_stack(d, x, TRACK_Y[net], "m3", "m4")
+
+# PORTS
+d.pin("m1", "VSSA", n_ring[2])
+d.pin("m1", "VDDA", p_ring[2])
+for net, box in port_pins.items():
+    d.pin("m2", net, box)
+d.pin("m4", "INT", d.box("m4", RIGHT - 1.0, INT_Y - 0.5, RIGHT, INT_Y + 0.5))
+d.pin("m2", "VRST", d.box("m2", RIGHT - 1.0, VRST_Y - 0.15, RIGHT, VRST_Y + 0.15))
+
+layout.write("build/gds/stilmon_integ.gds")
