@@ -33,6 +33,16 @@ XCaz plate 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=15
 
 Xdut vdda 0 vbn vmid rst buf_en int vrst stilmon_integ
 
+* NET STEP COPY
+* No sensor on INT, so INT moves only by the block's own charge and leakage.
+Vdda_step vdda_step 0 {vdd}
+Iref_step iref_step 0 200n
+Rref_step iref_step 0 100g
+Xbias_step vdda_step 0 iref_step vbp_step vbpc_step vbnc_step vmid_step vbn_step stilmon_bias
+XMaz_step vrst_step vdda_step plate_step 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCaz_step plate_step 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=15
+Xstep vdda_step 0 vbn_step vmid_step rst buf_en int_step vrst_step stilmon_integ
+
 * HOLD COPIES
 * RST stays low, and INT starts 0.4 V above, at, and 0.4 V below mid-rail with no sensor.
 Vdda_hold vdda_hold 0 {vdd}
@@ -44,7 +54,8 @@ Xhold_mid vdda_hold 0 vbn_hold vmid_hold 0 buf_en int_mid vrst_mid stilmon_integ
 Xhold_lo vdda_hold 0 vbn_hold vmid_hold 0 buf_en int_lo vrst_lo stilmon_integ
 * Each VMID sample starts where the previous trial's reset left it.
 .ic v(int_hi)={vdd/2+0.4} v(int_mid)={vdd/2} v(int_lo)={vdd/2-0.4}
-.ic v(xdut.held)={vdd/2} v(xhold_hi.held)={vdd/2} v(xhold_mid.held)={vdd/2} v(xhold_lo.held)={vdd/2}
+.ic v(int_step)={vdd/2}
+.ic v(xdut.held)={vdd/2} v(xstep.held)={vdd/2} v(xhold_hi.held)={vdd/2} v(xhold_mid.held)={vdd/2} v(xhold_lo.held)={vdd/2}
 
 .control
 set num_threads=1
@@ -77,7 +88,7 @@ alterparam iin=0
 alterparam benon=0
 alterparam rston=0
 reset
-save i(vdda) v(int) v(vrst) v(int_hi) v(int_mid) v(int_lo)
+save i(vdda) v(int) v(vrst) v(int_hi) v(int_mid) v(int_lo) v(int_step)
 tran 2n 65.76u 0 20n
 meas tran q_trial integ i(vdda) from=0 to=65.76u
 let iavg = -q_trial/65.76e-6*1e9
@@ -119,5 +130,17 @@ echo "int_drift_mv = $&drift"
 echo "int_drift_high_mv = $&d_hi"
 echo "int_drift_mid_mv = $&d_mid"
 echo "int_drift_low_mv = $&d_lo"
+
+* NET STEP
+* From just before RST falls to the strobe at clock 262, after the second
+* BUF_EN pulse. The hold copy at mid-rail gives the leakage part alone.
+meas tran step_a find v(int_step) at=1.5u
+meas tran step_b find v(int_step) at=65.51u
+let int_step = (step_b - step_a)*1000
+echo "int_step_mv = $&int_step"
+meas tran hold_a find v(int_mid) at=1.5u
+meas tran hold_b find v(int_mid) at=65.51u
+let step_hold = (hold_b - hold_a)*1000
+echo "int_step_hold_mv = $&step_hold"
 .endc
 .end

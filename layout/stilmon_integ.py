@@ -274,23 +274,25 @@ for x in (203.0, 208.0):
 # Slots of 31.3 by 30 um: hold and reservoir in the bottom row at the left,
 # INT everywhere else, so INT meets the switch at the bottom right.
 sheet = d.box("m3", 0.6, SHEET_Y, RIGHT, CAP_Y + 2 * CAP_PITCH_Y + 29.14)
+RESERVOIR = {1: 28.0, 2: 28.0, 3: 28.0}  # XCR1 to XCR3, side in um
 slots = {}
 for row in range(3):
     for column in range(7):
         x, y = CAP_X + column * CAP_PITCH_X, CAP_Y + row * CAP_PITCH_Y
         if row == 0 and column == 0:
             slots[row, column] = ("HELD", mim(d, x, y, 22.0, 22.0))
-        elif row == 0 and column <= 3:
-            slots[row, column] = ("VRST", mim(d, x, y, 28.0, 28.0))
+        elif row == 0 and column in RESERVOIR:
+            side = RESERVOIR[column]
+            slots[row, column] = ("VRST", mim(d, x, y, side, side))
         else:
             slots[row, column] = ("INT", mim(d, x, y, 30.0, 29.0))
 
-# plates of one net joined on metal 4 across the gaps
+# plates of one net joined on metal 4 across the gaps, near their bottom edges
 for (row, column), (net, cap) in slots.items():
     right = slots.get((row, column + 1))
     if right and right[0] == net:
         top, other = cap["top"], right[1]["top"]
-        d.box("m4", top.right - 0.5, top.center().y - 1.0, other.left + 0.5, top.center().y + 1.0)
+        d.box("m4", top.right - 0.5, top.bottom + 0.5, other.left + 0.5, top.bottom + 2.0)
     above = slots.get((row + 1, column))
     if above and above[0] == net:
         top, other = cap["top"], above[1]["top"]
