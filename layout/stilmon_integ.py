@@ -18,20 +18,24 @@ EXIT = 0.6     # column exits beside the diffusion
 # reset switch at its right end, and the capacitors on one metal 3 VSSA plate.
 N_TOP = 9.0
 Y_N = 1.0
-P_Y = 33.2
+# HELD lies lowest between VSSA tracks, so its stubs from the NMOS row cross
+# nothing, and VBN lies between VMID and VSSA, away from the enable lines.
+# The reset drives run on top, next to the PMOS row and the switch.
+NETS = ["SHIELD_LO", "HELD", "SHIELD_HI", "VMID", "VBN", "SHIELD_VBN", "OFFD", "EN", "NBIAS",
+        "NBOOST", "NBOOSTE", "PB", "DA", "DB", "SA", "SB", "TA", "ENB", "TB", "PA", "QB", "NA",
+        "BUF_EN", "VRST", "OFFDB", "RST", "RSTB", "RSTD", "DN", "DP"]
+TRACK_Y = {net: 9.8 + 0.8 * i for i, net in enumerate(NETS)}
+SHIELDS = ("SHIELD_LO", "SHIELD_HI", "SHIELD_VBN")
+
+P_Y = TRACK_Y["DP"] + 1.0
 Y_P = P_Y + 1.5
-P_TOP = 43.8
+P_TOP = P_Y + 10.6
 ROW_END = 214.0
-CAP_Y = 45.5
+CAP_Y = P_TOP + 1.7
 CAP_PITCH_X = 31.3
 CAP_PITCH_Y = 30.0
 CAP_X = 2.0
-SHEET_Y = 44.6
-
-NETS = ["RST", "BUF_EN", "VBN", "OFFD", "EN", "NBIAS", "NBOOST", "NBOOSTE", "DA", "PB",
-        "DB", "SA", "TA", "SB", "ENB", "TB", "PA", "QB", "NA", "SHIELD_LO", "HELD",
-        "SHIELD_HI", "VMID", "VRST", "OFFDB", "RSTB", "RSTD", "DN", "DP"]
-TRACK_Y = {net: 9.8 + 0.8 * i for i, net in enumerate(NETS)}
+SHEET_Y = P_TOP + 0.8
 
 
 def vline(layer, x, y1, y2, w=TRACK):
@@ -150,6 +154,8 @@ p_ring = tap_ring(d, 0, P_Y, 199.36, P_TOP, "n")
 s_ring = tap_ring(d, 200.86, P_Y, 215.0, P_TOP, "p")
 
 # NMOS ROW
+# Every device on HELD sits left of XMB8, the only RST gate in the buffer, so
+# the RST track never passes over a HELD stub.
 n = Row("n", 15.0)
 simple(n.place("n", 0.5, 0.5), "ENB", "BUF_EN")       # XME1
 simple(n.place("n", 0.5, 0.5), "EN", "ENB")           # XME3
@@ -158,11 +164,6 @@ simple(n.place("n", 0.5, 0.5), "OFFDB", "OFFD")       # XME7
 simple(n.place("n", 0.5, 0.5), "NA", "OFFD")          # XMK3
 simple(n.place("n", 4.0, 0.15), "TA", "OFFDB")        # XMK1
 simple(n.place("n", 4.0, 0.15), "TB", "OFFDB")        # XMK2
-simple(n.place("n", XMB1_W, 2.0), "NBIAS", "VBN")     # XMB1
-stacked(n.place("n", 1.0, 0.15), "NBIAS", "EN", "PB")          # XMB2
-simple(n.place("n", XMB7_W, 2.0), "NBOOST", "VBN")    # XMB7
-stacked(n.place("n", 1.0, 0.15), "NBOOST", "RST", "NBOOSTE")   # XMB8
-stacked(n.place("n", 1.0, 0.15), "NBOOSTE", "EN", "PB")        # XMB9
 stacked(n.place("n", 6.0, 0.5), "TA", "DA", "SA")              # XMA3
 stacked(n.place("n", 1.0, 0.5), "SA", "HELD", "DA")            # XMA1
 xma20 = n.place("n", 1.0, 0.5, nf=3)
@@ -178,6 +179,11 @@ xma50.strap([1, 3], Y_N + 0.75, "QB", "right")
 xma50.gate("HELD")
 stacked(n.place("n", 1.0, 0.5), "SB", "VRST", "DB")            # XMA4
 stacked(n.place("n", 6.0, 0.5), "TB", "DB", "SB")              # XMA6
+simple(n.place("n", XMB1_W, 2.0), "NBIAS", "VBN")     # XMB1
+stacked(n.place("n", 1.0, 0.15), "NBIAS", "EN", "PB")          # XMB2
+simple(n.place("n", XMB7_W, 2.0), "NBOOST", "VBN")    # XMB7
+stacked(n.place("n", 1.0, 0.15), "NBOOST", "RST", "NBOOSTE")   # XMB8
+stacked(n.place("n", 1.0, 0.15), "NBOOSTE", "EN", "PB")        # XMB9
 xmc3 = n.place("n", 1.0, 0.35)
 xmc3.rail(0)
 xmc3.diode(1)
@@ -299,7 +305,9 @@ for (row, column), (net, cap) in slots.items():
         d.box("m4", top.center().x - 1.0, top.top - 0.5, top.center().x + 1.0, other.bottom + 0.5)
 
 # hold and reservoir plates down to their tracks
-held_x, vrst_x = 12.5, 28.0
+# The HELD drop passes left of the port tracks and crosses only the buffer
+# enable lines, which are at one level while RST samples and at the auto-zero.
+held_x, vrst_x = 8.5, 28.0
 stub("HELD", held_x, slots[0, 0][1]["top"].bottom + 0.5, "m4")
 top = slots[0, 1][1]["top"]
 d.box("m4", vrst_x - 0.15, CAP_Y + 1.0, top.left + 0.5, CAP_Y + 3.0)
@@ -314,7 +322,7 @@ via_stack(d, riser_x, SHEET_Y + 0.4, "m2", "m3")
 # BUFFER DELAY AND KICK CAPACITORS
 # Both sit at the left end of the channel, 1.34 um clear of other metal 3 (capm.11).
 xce1 = mim(d, 1.8, TRACK_Y["OFFD"] - 2.0, 4.0, 4.0)
-xcb1 = mim(d, 1.8, TRACK_Y["PB"] - 1.0, 3.0, 3.0)
+xcb1 = mim(d, 1.8, TRACK_Y["OFFD"] + 3.6, 3.0, 3.0)
 for cap, net in ((xce1, "OFFD"), (xcb1, "PB")):
     y = TRACK_Y[net]
     d.box("m4", cap["top"].right - 0.5, y - 0.25, 7.75, y + 0.25)
@@ -329,18 +337,20 @@ via_stack(d, land.center().x, TRACK_Y["ENB"], "m2", "m3")
 stub("ENB", land.center().x, TRACK_Y["ENB"], "m2")
 
 # SHIELDS
-# VSSA tracks on both sides of HELD.
 shield_x = 13.3
 via_stack(d, shield_x, n_ring[1].center().y, "m1", "m2")
-vline("m2", shield_x, n_ring[1].center().y, TRACK_Y["SHIELD_HI"])
-for net in ("SHIELD_LO", "SHIELD_HI"):
+vline("m2", shield_x, n_ring[1].center().y, TRACK_Y["SHIELD_VBN"])
+for net in SHIELDS:
     via_stack(d, shield_x, TRACK_Y[net], "m2", "m3")
     stub(net, shield_x, TRACK_Y[net], "m2")
-    hline("m3", TRACK_Y[net], shield_x, 180.0)
+for net, guarded in (("SHIELD_LO", "HELD"), ("SHIELD_HI", "HELD"), ("SHIELD_VBN", "VBN")):
+    end = max(x for name, x, _, _ in stubs if name == guarded) + 1.0
+    hline("m3", TRACK_Y[net], shield_x, end)
 
 # PORT DROPS
+# RST leaves at the right end of the NMOS row, beyond the buffer.
 port_pins = {}
-for net, x in (("RST", 9.0), ("BUF_EN", 10.0), ("VBN", 11.0), ("VMID", 12.0)):
+for net, x in (("BUF_EN", 10.0), ("VMID", 11.0), ("VBN", 12.0), ("RST", n.x)):
     via_stack(d, x, TRACK_Y[net], "m2", "m3")
     stub(net, x, TRACK_Y[net], "m2")
     vline("m2", x, 0.15, TRACK_Y[net])
