@@ -21,9 +21,9 @@ Y_N = 1.0
 # HELD lies lowest between VSSA tracks, so its stubs from the NMOS row cross
 # nothing, and VBN lies between VMID and VSSA, away from the enable lines.
 # The reset drives run on top, next to the PMOS row and the switch.
-NETS = ["SHIELD_LO", "HELD", "SHIELD_HI", "VMID", "VBN", "SHIELD_VBN", "OFFD", "EN", "NBIAS",
-        "NBOOST", "NBOOSTE", "PB", "DA", "DB", "SA", "SB", "TA", "ENB", "TB", "PA", "QB", "NA",
-        "BUF_EN", "VRST", "OFFDB", "RST", "RSTB", "RSTD", "DN", "DP"]
+NETS = ["SHIELD_LO", "HELD", "SHIELD_HI", "VMID", "VBN", "SHIELD_VBN", "OFFD", "EN", "DA", "DB",
+        "SA", "SB", "PB", "TA", "TB", "PA", "QB", "ENB", "NA", "BUF_EN", "VRST", "OFFDB", "RST",
+        "RSTB", "RSTD", "DN", "DP"]
 TRACK_Y = {net: 9.8 + 0.8 * i for i, net in enumerate(NETS)}
 SHIELDS = ("SHIELD_LO", "SHIELD_HI", "SHIELD_VBN")
 
@@ -154,9 +154,27 @@ p_ring = tap_ring(d, 0, P_Y, 199.36, P_TOP, "n")
 s_ring = tap_ring(d, 200.86, P_Y, 215.0, P_TOP, "p")
 
 # NMOS ROW
-# Every device on HELD sits left of XMB8, the only RST gate in the buffer, so
-# the RST track never passes over a HELD stub.
+# The bias devices sit at the left end beside the PB kick capacitor and join
+# their inner nodes on metal 1, so PB stays short and light: its swing at
+# wake-up is the divider of XCB1 against everything else on PB.
 n = Row("n", 15.0)
+xmb1 = n.place("n", XMB1_W, 2.0)
+xmb2 = n.place("n", 1.0, 0.15)
+xmb9 = n.place("n", 1.0, 0.15)
+xmb8 = n.place("n", 1.0, 0.15)
+xmb7 = n.place("n", XMB7_W, 2.0)
+xmb1.rail(0)
+xmb7.rail(1)
+for left, right in ((xmb1, xmb2), (xmb2, xmb9), (xmb9, xmb8), (xmb8, xmb7)):
+    a, b = left.sd[-1], right.sd[0]
+    d.box("m1", a.left, Y_N + 0.185, b.right, Y_N + 0.415)
+xmb1.gate("VBN")
+xmb7.gate("VBN")
+xmb8.gate("RST")
+en_bar = d.box("m1", xmb2.bar.left, xmb2.bar.bottom, xmb9.bar.right, xmb2.bar.top)
+middle = (xmb2.diff.right + xmb9.diff.left) / 2
+xmb2.pin("EN", middle + 0.5, en_bar.top + 0.1)
+xmb2.pin("PB", middle - 0.5, Y_N + 0.3)
 simple(n.place("n", 0.5, 0.5), "ENB", "BUF_EN")       # XME1
 simple(n.place("n", 0.5, 0.5), "EN", "ENB")           # XME3
 simple(n.place("n", 0.5, 0.5), "OFFD", "EN")          # XME5
@@ -179,11 +197,6 @@ xma50.strap([1, 3], Y_N + 0.75, "QB", "right")
 xma50.gate("HELD")
 stacked(n.place("n", 1.0, 0.5), "SB", "VRST", "DB")            # XMA4
 stacked(n.place("n", 6.0, 0.5), "TB", "DB", "SB")              # XMA6
-simple(n.place("n", XMB1_W, 2.0), "NBIAS", "VBN")     # XMB1
-stacked(n.place("n", 1.0, 0.15), "NBIAS", "EN", "PB")          # XMB2
-simple(n.place("n", XMB7_W, 2.0), "NBOOST", "VBN")    # XMB7
-stacked(n.place("n", 1.0, 0.15), "NBOOST", "RST", "NBOOSTE")   # XMB8
-stacked(n.place("n", 1.0, 0.15), "NBOOSTE", "EN", "PB")        # XMB9
 xmc3 = n.place("n", 1.0, 0.35)
 xmc3.rail(0)
 xmc3.diode(1)
@@ -199,20 +212,32 @@ simple(n.place("n", 3.0, 0.35), "DP", "DN")           # XMD7
 assert n.x < ROW_END - 1.0
 
 # PMOS ROW
-p = Row("p", 31.0)
+p = Row("p", 14.0)
+xmb6 = p.place("p", 0.42, 4.0)
+xmb3 = p.place("p", 1.0, 1.0)
+xmb4 = p.place("p", 1.0, 1.0)
+xmb5 = p.place("p", 1.0, 1.0)
+for device in (xmb6, xmb3, xmb4, xmb5):
+    device.rail(0)
+xmb6.gate("EN")
+xmb3.diode(1)
+xmb4.column(1, "DA", "right")
+xmb5.column(1, "DB", "right")
+pb_bar = d.box("m1", xmb3.bar.left, xmb3.bar.bottom, xmb5.bar.right, xmb3.bar.top)
+col = xmb6.sd[1]
+x = xmb6.diff.right + EXIT
+d.box("m1", col.left, col.center().y - 0.115, x + 0.115, col.center().y + 0.115)
+d.box("m1", x - 0.115, pb_bar.bottom, x + 0.115, col.center().y + 0.115)
+d.box("m1", x - 0.115, pb_bar.bottom, pb_bar.left, pb_bar.top)
+xmb4.gate("PB")
+vrst_x = p.x                                          # reservoir drop
+p.x += GAP
 simple(p.place("p", 1.0, 0.5), "ENB", "BUF_EN")       # XME2
 simple(p.place("p", 1.0, 0.5), "EN", "ENB")           # XME4
 simple(p.place("p", 0.42, 8.0), "OFFD", "EN")         # XME6, clamp delay
 simple(p.place("p", 1.0, 0.5), "OFFDB", "OFFD")       # XME8
 simple(p.place("p", 0.5, 0.5), "PA", "OFFDB")         # XMK4
 simple(p.place("p", 0.5, 0.5), "QB", "OFFDB")         # XMK5
-simple(p.place("p", 0.42, 4.0), "PB", "EN")           # XMB6
-xmb3 = p.place("p", 1.0, 1.0)
-xmb3.rail(0)
-xmb3.diode(1)
-xmb3.gate("PB")
-simple(p.place("p", 1.0, 1.0), "DA", "PB")            # XMB4
-simple(p.place("p", 1.0, 1.0), "DB", "PB")            # XMB5
 xmc10 = p.place("p", 2.0, 0.5, nf=2)
 xmc10.rail(0, 2)
 xmc10.diode(1)
@@ -307,11 +332,11 @@ for (row, column), (net, cap) in slots.items():
 # hold and reservoir plates down to their tracks
 # The HELD drop passes left of the port tracks and crosses only the buffer
 # enable lines, which are at one level while RST samples and at the auto-zero.
-held_x, vrst_x = 8.5, 28.0
+held_x = 8.5
 stub("HELD", held_x, slots[0, 0][1]["top"].bottom + 0.5, "m4")
 top = slots[0, 1][1]["top"]
-d.box("m4", vrst_x - 0.15, CAP_Y + 1.0, top.left + 0.5, CAP_Y + 3.0)
-stub("VRST", vrst_x, CAP_Y + 1.5, "m4")
+assert top.left + 0.5 < vrst_x < top.right - 0.5
+stub("VRST", vrst_x, top.bottom + 0.5, "m4")
 
 # VSSA from the NMOS ring up to the plate
 riser_x = 7.8
@@ -323,6 +348,8 @@ via_stack(d, riser_x, SHEET_Y + 0.4, "m2", "m3")
 # Both sit at the left end of the channel, 1.34 um clear of other metal 3 (capm.11).
 xce1 = mim(d, 1.8, TRACK_Y["OFFD"] - 2.0, 4.0, 4.0)
 xcb1 = mim(d, 1.8, TRACK_Y["OFFD"] + 3.6, 3.0, 3.0)
+assert xcb1["top"].bottom + 0.3 < TRACK_Y["PB"] < xcb1["top"].top - 0.3
+assert TRACK_Y["ENB"] - 0.25 > xcb1["m3"].top + 1.2
 for cap, net in ((xce1, "OFFD"), (xcb1, "PB")):
     y = TRACK_Y[net]
     d.box("m4", cap["top"].right - 0.5, y - 0.25, 7.75, y + 0.25)
