@@ -19,10 +19,11 @@ EXIT = 0.6     # column exits beside the diffusion
 N_TOP = 9.0
 Y_N = 1.0
 # HELD lies lowest between VSSA tracks, so its stubs from the NMOS row cross
-# nothing, and VBN lies between VMID and VSSA, away from the enable lines.
-# The reset drives run on top, next to the PMOS row and the switch.
-NETS = ["SHIELD_LO", "HELD", "SHIELD_HI", "VMID", "VBN", "SHIELD_VBN", "OFFD", "EN", "DA", "DB",
-        "SA", "SB", "PB", "TA", "TB", "PA", "QB", "ENB", "NA", "BUF_EN", "VRST", "OFFDB", "RST",
+# nothing. VRST follows, far from the reset drives on top, because Magic
+# couples parallel tracks well past their nearest neighbour. VBN lies between
+# VMID and VSSA, away from the enable lines.
+NETS = ["SHIELD_LO", "HELD", "SHIELD_HI", "VRST", "VMID", "VBN", "SHIELD_VBN", "OFFD", "EN", "DA",
+        "DB", "SA", "SB", "PB", "TA", "TB", "PA", "QB", "ENB", "NA", "BUF_EN", "OFFDB", "RST",
         "RSTB", "RSTD", "DN", "DP"]
 TRACK_Y = {net: 9.8 + 0.8 * i for i, net in enumerate(NETS)}
 SHIELDS = ("SHIELD_LO", "SHIELD_HI", "SHIELD_VBN")
