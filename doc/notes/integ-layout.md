@@ -69,3 +69,7 @@ Extracted integrator and bias, `signoff sim signoff/stilmon.toml BENCH --corner 
 The wakeup row keeps 24 ns at ss_cold, where the schematic already needs 923 ns (the INT settling after the reset). The stability bench opens the buffer loop on schematic copies of the buffer, switch and array (see "Stability bench on the drawn integrator"), and only its operating-point copy is the drawn block.
 
 VRST now moves by −2 to −4 mV in the 100 ns after the buffer turns off, against +0.14 mV on the schematic. The edge is a race between the clamps on OFFD and OFFDB and the bias switches on EN, and the extracted loads on EN, ENB, QB and PB each move it by 1 to 3 mV. No row reads it. The conversion at 0 nA below shows whether it reaches a code.
+
+## Planted reservoir fault
+
+`tests/faults/reservoir_units.patch` enters XCR2 and XCR3 at 2.8 um in the netlist and in the layout script's `RESERVOIR` table, and its `build = "make layout"` redraws the block, so the drawn reservoir carries the slip and LVS still matches. On a patched copy of commit bed8fce, `signoff run signoff/stilmon_integ.toml --only lvs` passed and `signoff sim signoff/stilmon.toml stability --corner tt,ss_cold,ff_hot -j 2` gave 47.8, 50.0 and 55.8 degrees of auto-zero margin, so the stability row catches it. The faults check itself (`--only faults`) was not run here, because it starts a clean run of every spec row of the converter configuration, conversions included.
