@@ -68,7 +68,11 @@ Extracted integrator and bias, `signoff sim signoff/stilmon.toml BENCH --corner 
 
 The wakeup row keeps 24 ns at ss_cold, where the schematic already needs 923 ns (the INT settling after the reset). The stability bench opens the buffer loop on schematic copies of the buffer, switch and array (see "Stability bench on the drawn integrator"), and only its operating-point copy is the drawn block.
 
-VRST now moves by −2 to −4 mV in the 100 ns after the buffer turns off, against +0.14 mV on the schematic. The edge is a race between the clamps on OFFD and OFFDB and the bias switches on EN, and the extracted loads on EN, ENB, QB and PB each move it by 1 to 3 mV. No row reads it. The conversion at 0 nA below shows whether it reaches a code.
+VRST now moves by −2 to −4 mV in the 100 ns after the buffer turns off, against +0.14 mV on the schematic. The edge is a race between the clamps on OFFD and OFFDB and the bias switches on EN, and the extracted loads on EN, ENB, QB and PB each move it by 1 to 3 mV. No row reads it, and it does not reach the code at 0 nA below.
+
+## Conversion
+
+One transistor conversion at tt and 0 nA on the drawn integrator, bias, cell and comparator (`signoff sim signoff/stilmon.toml conversion --corner tt --at iin=0`, commit bed8fce) read code 128 in the first and the second conversion, with 3.21 uW of analog power and 8.25 uW in all. The same run on the schematic integrator gave 128 and 3.21 uW (Swap charge note, commit 48b13c5). It took 10.5 minutes with the machine loaded. The other conversions were not run.
 
 ## Planted reservoir fault
 
