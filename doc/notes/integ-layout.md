@@ -35,7 +35,7 @@ Local wiring is on metal 1. Every NMOS pin rises to its track on metal 2, and ev
 - VBN lies between VMID and a VSSA track.
 - XCE1 and XCB1 keep 1.34 um from any other metal 3 (capm.11) and 1.2 um between their bottom plates (capm.2b).
 
-The extracted couplings to INT, on commit 68e35e3, are 2.06 fF from RSTD, 2.06 fF from RSTB, 2.13 fF from DN and 3.09 fF from DP. They come from the gate bars beside the INT columns and scale with the INT edge length of each device, so the 96 um PMOS dummy, whose columns are all INT, carries the most. INT also has 47.5 fF to VRST and 1.35 pF to VSSA beside the 17 MIM units. The latter matches about 0.09 fF/um² over the capm area, so the extracted array holds about 31.2 pF at tt.
+The extracted couplings to INT, on commit 68e35e3, are 2.06 fF from RSTD, 2.06 fF from RSTB, 2.13 fF from DN and 3.09 fF from DP. They come from the gate bars beside the INT columns and scale with the INT edge length of each device, so the 96 um PMOS dummy, whose columns are all INT, carries the most. INT also has 47.5 fF to VRST and 1.35 pF to VSSA beside the 17 MIM units, so the extracted array holds about 31.2 pF at tt. Most of the 1.35 pF is metal 4 over metal 3 inside the capm outline: an extraction of one 30 um by 29 um unit alone (`signoff extract` on a scratch configuration) gave 75 fF between its plates beside the cap_mim_m3_1 device, 0.086 fF/um². The capm plate lies between the two metals there, so this capacitance looks counted twice. It slows INT's settling after the reset by about 4.5%.
 
 ## Net step on INT
 
@@ -72,7 +72,7 @@ VRST now moves by −2 to −4 mV in the 100 ns after the buffer turns off, agai
 
 ## Conversion
 
-One transistor conversion at tt and 0 nA on the drawn integrator, bias, cell and comparator (`signoff sim signoff/stilmon.toml conversion --corner tt --at iin=0`, commit bed8fce) read code 128 in the first and the second conversion, with 3.21 uW of analog power and 8.25 uW in all. The same run on the schematic integrator gave 128 and 3.21 uW (Swap charge note, commit 48b13c5). It took 10.5 minutes with the machine loaded. The other conversions were not run.
+One transistor conversion at tt and 0 nA on the drawn integrator, bias, cell and comparator (`signoff sim signoff/stilmon.toml conversion --corner tt --at iin=0`, commit bed8fce) read code 128 in the first and the second conversion, with 3.21 uW of analog power and 8.25 uW in all. The same run on the schematic integrator gave 128 and 3.21 uW (Cell swap charge, commit 48b13c5). It took 10.5 minutes with the machine loaded. The other conversions were not run.
 
 ## Planted reservoir fault
 
