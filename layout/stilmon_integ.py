@@ -19,9 +19,9 @@ EXIT = 0.6     # column exits beside the diffusion
 N_TOP = 9.0
 Y_N = 1.0
 # HELD lies lowest between VSSA tracks, so its stubs from the NMOS row cross
-# nothing. VRST follows, far from the reset drives on top, because Magic
-# couples parallel tracks well past their nearest neighbour. VBN lies between
-# VMID and VSSA, away from the enable lines.
+# nothing. VRST follows, far from the reset drives on top, because the
+# extraction couples tracks two pitches apart. VBN lies between VMID and VSSA,
+# away from the enable lines.
 NETS = ["SHIELD_LO", "HELD", "SHIELD_HI", "VRST", "VMID", "VBN", "SHIELD_VBN", "OFFD", "EN", "DA",
         "DB", "SA", "SB", "PB", "TA", "TB", "PA", "QB", "ENB", "NA", "BUF_EN", "OFFDB", "RST",
         "RSTB", "RSTD", "DN", "DP"]
@@ -156,8 +156,8 @@ s_ring = tap_ring(d, 200.86, P_Y, 215.0, P_TOP, "p")
 
 # NMOS ROW
 # The bias devices sit at the left end beside the PB kick capacitor and join
-# their inner nodes on metal 1, so PB stays short and light: its swing at
-# wake-up is the divider of XCB1 against everything else on PB.
+# their inner nodes on metal 1, so PB stays short and light. Its swing at
+# wake-up is XCB1 divided against everything else on PB.
 n = Row("n", 15.0)
 xmb1 = n.place("n", XMB1_W, 2.0)
 xmb2 = n.place("n", 1.0, 0.15)
@@ -292,8 +292,8 @@ for device in (xms4, xms2, xms1, xms3):
             vrst_xs.append(col.center().x)
 hline("m2", INT_Y, min(int_xs), INT_X)
 via_stack(d, INT_X, INT_Y, "m2", "m4")
-int_pin = d.box("m4", INT_X - 0.25, INT_Y - 0.5, RIGHT, CAP_Y + 1.0)
-vrst_pin = hline("m2", VRST_Y, min(vrst_xs), RIGHT - 0.15)
+d.box("m4", INT_X - 0.25, INT_Y - 0.5, RIGHT, CAP_Y + 1.0)
+hline("m2", VRST_Y, min(vrst_xs), RIGHT - 0.15)
 via_stack(d, 200.11, VRST_Y, "m2", "m4")
 stub("VRST", 200.11, VRST_Y, "m4")
 
@@ -305,7 +305,7 @@ for x in (203.0, 208.0):
 # CAPACITORS
 # Slots of 31.3 by 30 um: hold and reservoir in the bottom row at the left,
 # INT everywhere else, so INT meets the switch at the bottom right.
-sheet = d.box("m3", 0.6, SHEET_Y, RIGHT, CAP_Y + 2 * CAP_PITCH_Y + 29.14)
+d.box("m3", 0.6, SHEET_Y, RIGHT, CAP_Y + 2 * CAP_PITCH_Y + 29.14)
 RESERVOIR = {1: 28.0, 2: 28.0, 3: 28.0}  # XCR1 to XCR3, side in um
 slots = {}
 for row in range(3):
