@@ -76,4 +76,4 @@ One transistor conversion at tt and 0 nA on the drawn integrator, bias, cell and
 
 ## Planted reservoir fault
 
-`tests/faults/reservoir_units.patch` enters XCR2 and XCR3 at 2.8 um in the netlist and in the layout script's `RESERVOIR` table, and its `build = "make layout"` redraws the block, so the drawn reservoir carries the slip and LVS still matches. On a patched copy of commit bed8fce, `signoff run signoff/stilmon_integ.toml --only lvs` passed and `signoff sim signoff/stilmon.toml stability --corner tt,ss_cold,ff_hot -j 2` gave 47.8, 50.0 and 55.8 degrees of auto-zero margin, so the stability row catches it. The faults check itself (`--only faults`) was not run here, because it starts a clean run of every spec row of the converter configuration, conversions included.
+`tests/faults/reservoir_units.patch` enters XCR2 and XCR3 at 2.8 um in the netlist and in the layout script's `RESERVOIR` table, and its `build = "make layout"` redraws the block, so the drawn reservoir carries the slip and LVS still matches. On a patched copy of commit bed8fce, `signoff run signoff/stilmon_integ.toml --only lvs` passed and `signoff sim signoff/stilmon.toml stability --corner tt,ss_cold,ff_hot -j 2` gave 47.8, 50.0 and 55.8 degrees of auto-zero margin (47.8 at tt again on commit 0b962b9), so the stability row catches it. The faults check itself (`--only faults`) was not run here, because it starts a clean run of every spec row of the converter configuration, conversions included.
