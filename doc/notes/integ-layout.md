@@ -8,7 +8,7 @@ stilmon_integ is drawn by `layout/stilmon_integ.py` (`make layout`), which write
 | Channel (y 9.8 to 30.6) | 27 metal 3 tracks at 0.8 um pitch, with XCE1 (4 um) and XCB1 (3 um) at the left end | VSSA tracks around HELD and VBN |
 | PMOS row (y 31.6 to 42.2) | XMB6, XMB3, XMB4, XMB5, the enable pfets, the clamps, the mirrors with XMP0 (10 fingers), the reset drives XMD2, XMD4, XMD6, XMD8, and at the right end XMS4 (12 fingers of 8 um) and XMS2 (16 fingers of 8 um) | n-tap ring on VDDA |
 | Switch ring (x 200.9 to 215, beside the PMOS row) | XMS1 (16 fingers of 8 um) and XMS3 (8 fingers of 8 um) | p-tap ring on VSSA |
-| Capacitors (y 43.5 to 133) | 7 by 3 slots of 31.3 um by 30 um on one metal 3 VSSA plate: XCH and XCR1 to XCR3 at the bottom left, the 17 INT units in the other slots | none |
+| Capacitors (y 43.0 to 133.0) | 7 by 3 slots of 31.3 um by 30 um on one metal 3 VSSA plate: XCH and XCR1 to XCR3 at the bottom left, the 17 INT units in the other slots | none |
 
 The buffer bias devices sit at the left end beside XCB1 and join NBIAS, NBOOST and NBOOSTE on metal 1, so PB is short (see "Buffer wake-up on the extracted block"). XMB1 and XMB7 take their widths from `XMB1_W` and `XMB7_W` at the top of the script.
 
