@@ -4,4 +4,4 @@
 - Cause: the VBN track ran between the BUF_EN and OFFD tracks all the way from its port to XMB1 and XMB7, which gave 2.4 fF and 3.5 fF of coupling onto a node of a few tens of fF. The same channel order let the DN and RSTD stubs of XMHD and XMH run beside HELD stubs, with 2.6 fF from DN, 1.2 fF from RSTD and 0.46 fF from RST onto the 1 pF sample, about 2.5 mV at the release.
 - Fix: the channel was reordered (commit c1a147d). HELD is the lowest track between two VSSA tracks, VBN lies between VMID and a third VSSA track, and RST leaves on the bottom edge at the right end. VBN now has at most 0.14 fF to any enable line and moves by 14.9 mV at tt (commit 68e35e3). HELD has 1.02 fF from DN, 0.50 fF from RSTD and 0.05 fF from RST.
 
-The remaining 0.5 fF difference between DN and RSTD on HELD is about 0.9 mV on the sample at the release. It is in the extracted netlist, so the conversion bench carries it.
+HELD still rises at the release, by 0.73 mV from 1.5 us to 2.0 us on the extracted block against 0.87 mV on the schematic, in a copy of integ_reset's trial at tt that saves the sample (commit 68e35e3). The drawn couplings do not add to it.
