@@ -21,3 +21,16 @@ The "after" figures are `signoff sim signoff/stilmon.toml integ_supply --corner 
 ## Ripple runs
 
 `make ripple` runs the conversion on transistors with a sine of 10 mV or 20 mV peak on VDDA from the release, at code-centre inputs (0 nA is code 128.0, +90.625 nA is code 186.0), three conversions a run, of which two report a code.
+The runs below are `make ripple` on commit d07f85f (from 05:04 to 06:10 UTC, four at a time, with two other workers' simulations on the machine), with the extracted bias, cell and comparator and the schematic integrator. The codes without ripple come from the same bench and configuration (`signoff sim benches/outside_ci.toml conversion --at conversions=3`), run beside them.
+
+| Corner | Input (ideal code) | No ripple | 1 kHz | 7 kHz | 30 kHz | 100 kHz | 300 kHz | 1 MHz |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 nA (128) | 128, 128 | 128, 128 | 128, 128 | 129, 128 | 128, 128 | 129, 130 | 129, 129 |
+| tt | +90.625 nA (186) | 186, 186 | 186, 186 | 186, 186 | 186, 186 | 186, 186 | 187, 186 | 185, 185 |
+| ss_cold | +90.625 nA (186) | 187, 186 | 187, 186 | 187, 186 | 187, 187 | 186, 186 | 187, 186 | 185, 185 |
+
+Each cell gives the two reported codes of a run with 10 mV peak. With 20 mV peak at tt and 0 nA the codes were 128, 128 at 7 kHz and at 100 kHz. The ss_cold input sits on a code edge without ripple (187 then 186), so only its 1 MHz result, two codes away from 187, is a clear move.
+
+The goal of at most half an LSB for 10 mV from 1 kHz to 1 MHz is met to 7 kHz and missed from 30 kHz up, by up to 2 LSB at 300 kHz. These moves are not the VMID path. The comparator's first stage is a current-limited inverter whose PMOS input is referred to VDDA, so its trip point follows VDDA. The auto-zero stores the trip point at the end of clock 260, and the strobe follows one to two clocks later. A hand-run deck of the extracted comparator alone at tt (plate and input at mid-rail, auto-zero as in the control table, VDDA stepped by 10 mV 50 ns after AZ falls) moved the first stage's output as much as an input change of about −11 mV would, so the comparator's threshold moves about one for one with VDDA between auto-zero and strobe. With 10 mV peak of ripple, VDDA changes within those 250 to 500 ns by about 1 mV at 30 kHz (0.3 LSB), 7 mV at 300 kHz and up to 15 mV at 1 MHz.
+
+The cure lies in the comparator. A first stage whose trip point is referred to VSSA (an NMOS input with a PMOS current source whose gate is held against VDDA) or a differential first stage would not follow the supply. It was not attempted here, so the ripple goal stays open with the figures above.
