@@ -359,6 +359,18 @@ integrator and macro, and four channels) and are not in this table yet.
      - Rows ``logic_flow`` (slack, violations) and
        ``total_power_stretch``. Fault ``control_gate_late`` with the
        existing logic faults. The note on the clock gating.
+   * - R5-10
+     - A coupling limit of 0.05 fF from every control line to INT rested on
+       a wrong mechanism. A line at the same level when RST opens and at
+       the strobe returns what it coupled onto INT, so only the lines whose
+       level differs between those moments count.
+     - serious
+     - The integrator is drawn with INT kept out of its channel of metal 3
+       tracks. The reset bench prints the net step on INT from the release
+       to the strobe on the drawn block: −0.11, −0.12 and +0.00 mV at tt,
+       ss_cold and ff_hot.
+     - Row ``int_step`` of ``signoff/stilmon_integ.toml`` (every corner).
+       The note on the integrator layout.
    * - R5-11
      - VRST was driven from VMID (VDDA/2) both in the reset and for the
        auto-zero, so a change of VDDA between the two shifted the threshold
@@ -370,7 +382,11 @@ integrator and macro, and four channels) and are not in this table yet.
        high, so both levels come from one sample on VSSA. A 20 mV VDDA step
        between reset and auto-zero now shifts the threshold by 0.09 to
        0.16 mV (9.5 to 9.9 mV before). The sample settles over the first
-       conversion after reset, which raises no VALID.
+       conversion after reset, which raises no VALID. Open: with 10 mV of
+       ripple from 30 kHz up the code still moves by up to 2 LSB, because
+       the comparator's first stage follows VDDA between the auto-zero and
+       the strobe.
      - Row ``supply_threshold`` (every corner). The ripple runs of
-       ``make ripple`` and the note on supply rejection. The note on the
-       power-up state.
+       ``make ripple``, the note on supply rejection and the row
+       ``supply_ripple`` in ``signoff/pending``. The note on the power-up
+       state.

@@ -58,15 +58,17 @@ Each trial is 263 clocks. INT is reset to VRST for clocks 0 to 5, the window run
 
 ## Layout
 
-The bias, the cell and the comparator are drawn by klayout.db scripts in `layout/` (`make layout` writes `build/gds/CELL.gds`), with the device shapes of `layout/devices.py`. Each passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in netgen, in `signoff run signoff/stilmon_CELL.toml`. The benches simulate their extracted netlists. stilmon_integ, with the 30 pF array, and the top level stay schematic until the top is drawn. The plots below show diffusion, poly and metal 1 to 4, and are made from the GDS by `make images` (`layout/render.py`).
+The bias, the cell, the integrator and the comparator are drawn by klayout.db scripts in `layout/` (`make layout` writes `build/gds/CELL.gds`), with the device shapes of `layout/devices.py`. The comparator places its gain stages and auto-zero switches as drawn cells of their own, which the stability and noise benches open. Each block passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in netgen, in `signoff run signoff/stilmon_CELL.toml`. The benches simulate their extracted netlists, and the benches' kit logic buffers come from the kit's layout. The plots below show diffusion, poly and metal 1 to 4, and are made from the GDS by `make images` (`layout/render.py`).
 
 | Block | Area | Layout |
 |---|---|---|
 | stilmon_bias | 5941 µm² | ![stilmon_bias](doc/img/stilmon_bias.png) |
 | stilmon_cell | 8483 µm² | ![stilmon_cell](doc/img/stilmon_cell.png) |
+| stilmon_integ | 29312 µm² | ![stilmon_integ](doc/img/stilmon_integ.png) |
 | stilmon_comp | 6370 µm² | ![stilmon_comp](doc/img/stilmon_comp.png) |
+| stilmon_comp_stage, stilmon_comp_stage_wide, stilmon_comp_switch (inside stilmon_comp) | 172, 271 and 12 µm² | ![stage](doc/img/stilmon_comp_stage.png) ![wide stage](doc/img/stilmon_comp_stage_wide.png) ![switch](doc/img/stilmon_comp_switch.png) |
 
-The cell's up and sink mirrors are two common-centroid arrays (ABBA between dummies), and its fifteen trim divider units sit in one row in an interleaved bit order. The bias places its reference and mirror units in one row between dummies, and the comparator keeps each auto-zero switch with its half-size dummies on one diffusion. The notes on each layout give the floorplan and the checks.
+The cell's up and sink mirrors are two common-centroid arrays (ABBA between dummies), and its fifteen trim divider units sit in one row in an interleaved bit order. The bias places its reference and mirror units in one row between dummies, and the comparator keeps each auto-zero switch with its half-size dummies on one diffusion. The integrator puts its 30 pF on one VSSA plate above a channel of metal 3 tracks, with INT kept out of the channel and the VMID sample between two VSSA tracks. The notes on each layout give the floorplan and the checks.
 
 ## Results
 
