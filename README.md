@@ -105,7 +105,7 @@ Known weaknesses are kept in the design notes and in the datasheet's limitations
 
 The project needs the `signoff` command, installed on the build machines, to judge what it builds. `signoff run signoff/stilmon.toml` runs every bench at the corners of `signoff/stilmon.limits.toml` (tt; ss, 1.62 V, 0 °C; ff, 1.98 V, 85 °C) and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows or parts are still open the verdict is SIGNOFF OPEN, and `signoff/pending` lists each of them with its reason.
 
-`signoff/stilmon.limits.toml` is a copy of the locked limits and must stay equal to them. `signoff/stilmon.toml` adds the benches, the block list with the layouts of the drawn blocks, the project's own rows (trim step and span, trimmed offset, window charge, comparator lag, ramp decisions and noise, the model's code error over mismatch) and five planted faults: three in the sequencer caught by the logic bench, one in the integrator caught by the stability row, and one in the comparator's stage netlist that raises the noise the model takes for its decisions, caught by the comparator noise row. `signoff/stilmon_bias.toml`, `signoff/stilmon_cell.toml` and `signoff/stilmon_comp.toml` check each drawn block on its own: DRC, LVS, extraction and one row from its block bench at the three corners. The cell's configuration also holds the planted layout fault.
+`signoff/stilmon.limits.toml` is a copy of the locked limits and must stay equal to them. `signoff/stilmon.toml` adds the benches, the block list with the layouts of the drawn blocks, the project's own rows (trim step and span, trimmed offset, window charge, comparator lag, ramp decisions and noise, the model's code error over mismatch, the threshold shift from a supply step) and five planted faults: three in the sequencer caught by the logic bench, one in the integrator's reservoir (netlist and layout) caught by the stability row, and one in the comparator's stage (netlist and stage layouts) that raises the noise the model takes for its decisions, caught by the comparator noise row. `signoff/stilmon_bias.toml`, `signoff/stilmon_cell.toml`, `signoff/stilmon_integ.toml` and `signoff/stilmon_comp.toml` check each drawn block on its own: DRC, LVS, extraction and one row from its block bench at the three corners (the integrator's is the net step on INT from the release to the strobe). The cell's configuration also holds the planted layout fault.
 
 ## Building and testing
 
