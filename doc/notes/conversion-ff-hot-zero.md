@@ -18,14 +18,16 @@ The model takes one reset level for both the reset and the auto-zero, so it does
 
 ## Attempts
 
-Each attempt was run as `signoff sim signoff/stilmon.toml conversion --corner ff_hot --at iin=0` with the extracted bias, cell and comparator and the schematic integrator, while two other simulation jobs ran.
+Each attempt was run as `signoff sim signoff/stilmon.toml conversion --corner ff_hot --at iin=0` with the extracted bias, cell and comparator, and the schematic integrator except in attempt 3, while two to six other simulation jobs ran.
 
 | Attempt | Change | VRST at the end of the auto-zero, against INT after the release | First / second code | Analog power |
 |---|---|---|---|---|
 | before | buffer on VMID, 60 nA in the auto-zero state | −2.3 mV | 130 / 129 | 3.82 µW |
 | 1 | buffer on a VMID sample taken in reset (the supply rejection fix) | −2.3 mV | 127 / 129 | 3.82 µW |
 | 2 | as 1, with 120 nA in the auto-zero state and the same 250 nA in reset | −0.2 mV | 127 / 129 | 3.92 µW |
-| 3 | as 1, on the drawn integrator | see below | | |
+| 3 | as 1, on the drawn integrator (commit c8c54d4) | −1.2 mV | 129 (second) | 3.81 µW |
+
+In attempt 3 the first conversion raises no VALID, so the bench reads the second alone. The drawn buffer's offset between its two states is smaller (VRST at the end of the auto-zero sits 1.9 mV below its reset level, against 2.85 mV on the schematic) and INT's residues still sit about 1.1 mV above their ideal values, so the code stays at 129.
 
 Attempt 1 does not touch the offset, as expected, and its first conversion reads low because the sample is still settling (the sequencer now raises no VALID for it). Attempt 2 removes the offset from the threshold but the code stays at 129. The residue of every trial then sits about 1.3 mV above its ideal value at ff_hot (1.0 mV at tt). About 0.55 mV of that arrives in the first window clock after the release and about 0.75 mV builds up over the window. The cell's window charge at trial code 128 at ff_hot (+24 fC, +0.75 mV) and its sink excess there (Idn − Iup = 0.78 nA in the cell_windows bench, −0.77 mV over the 127 sink clocks) nearly cancel, so most of the excess is not traced yet. The ideal residue of the last trial at 0 nA is −1.56 mV, so 1.3 mV of excess plus the comparator's own offset put it at the threshold. Attempt 2 also costs 0.1 µW at ff_hot, where the analog power at −180 nA was 3.93 µW against the 4 µW row, and it cut the phase margin of the auto-zero loop at ff_hot from 71.8 to 64.0 degrees, so it was taken back.
 
