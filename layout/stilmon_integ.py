@@ -149,6 +149,18 @@ def stacked(device, left, gate, right):
     device.column(1, right, "right")
 
 
+def output_mirror(row, kind, width, length, units, gate, strap_y):
+    """Diode unit, then the output units with their drains strapped to VRST."""
+    diode = row.place(kind, width, length)
+    diode.rail(0)
+    diode.diode(1)
+    diode.gate(gate)
+    output = row.place(kind, width, length, nf=units)
+    output.rail(*range(0, units + 1, 2))
+    output.strap(list(range(1, units + 1, 2)), strap_y, "VRST", "right")
+    output.gate(gate)
+
+
 # RINGS
 n_ring = tap_ring(d, 0, 0, ROW_END, N_TOP, "p")
 p_ring = tap_ring(d, 0, P_Y, 199.36, P_TOP, "n")
@@ -198,14 +210,7 @@ xma50.strap([1, 3], Y_N + 0.75, "QB", "right")
 xma50.gate("HELD")
 stacked(n.place("n", 1.0, 0.5), "SB", "VRST", "DB")            # XMA4
 stacked(n.place("n", 6.0, 0.5), "TB", "DB", "SB")              # XMA6
-xmc3 = n.place("n", 1.0, 0.35)
-xmc3.rail(0)
-xmc3.diode(1)
-xmc3.gate("NA")
-xmn0 = n.place("n", 1.0, 0.35, nf=20)
-xmn0.rail(*range(0, 21, 2))
-xmn0.strap(list(range(1, 21, 2)), Y_N + 0.5, "VRST", "right")
-xmn0.gate("NA")
+output_mirror(n, "n", 1.0, 0.35, 20, "NA", Y_N + 0.5)       # XMC3, XMN0
 simple(n.place("n", 6.0, 0.35), "RSTB", "RST")        # XMD1
 simple(n.place("n", 6.0, 0.35), "RSTD", "RSTB")       # XMD3
 simple(n.place("n", 3.0, 0.35), "DN", "RSTD")         # XMD5
@@ -244,14 +249,7 @@ xmc10.rail(0, 2)
 xmc10.diode(1)
 xmc10.gate("PA")
 simple(p.place("p", 2.0, 0.5), "NA", "PA")            # XMC2
-xmc4 = p.place("p", 2.0, 0.35)
-xmc4.rail(0)
-xmc4.diode(1)
-xmc4.gate("QB")
-xmp0 = p.place("p", 2.0, 0.35, nf=10)
-xmp0.rail(*range(0, 11, 2))
-xmp0.strap(list(range(1, 11, 2)), Y_P + 1.0, "VRST", "right")
-xmp0.gate("QB")
+output_mirror(p, "p", 2.0, 0.35, 10, "QB", Y_P + 1.0)       # XMC4, XMP0
 for drain, gate in (("RSTB", "RST"), ("RSTD", "RSTB")):  # XMD2, XMD4
     driver = p.place("p", 6.0, 0.35, nf=2)
     driver.rail(0, 2)
