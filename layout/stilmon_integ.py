@@ -149,6 +149,14 @@ def stacked(device, left, gate, right):
     device.column(1, right, "right")
 
 
+def input_units(row, source, drain, gate):
+    """Three follower input units sharing the FVF source node."""
+    units = row.place("n", 1.0, 0.5, nf=3)
+    units.strap([0, 2], Y_N + 0.25, source, "left")
+    units.strap([1, 3], Y_N + 0.75, drain, "right")
+    units.gate(gate)
+
+
 def output_mirror(row, kind, width, length, units, gate, strap_y):
     """Diode unit, then the output units with their drains strapped to VRST."""
     diode = row.place(kind, width, length)
@@ -197,17 +205,11 @@ simple(n.place("n", 4.0, 0.15), "TA", "OFFDB")        # XMK1
 simple(n.place("n", 4.0, 0.15), "TB", "OFFDB")        # XMK2
 stacked(n.place("n", 6.0, 0.5), "TA", "DA", "SA")              # XMA3
 stacked(n.place("n", 1.0, 0.5), "SA", "HELD", "DA")            # XMA1
-xma20 = n.place("n", 1.0, 0.5, nf=3)
-xma20.strap([0, 2], Y_N + 0.25, "SA", "left")
-xma20.strap([1, 3], Y_N + 0.75, "PA", "right")
-xma20.gate("VRST")
+input_units(n, "SA", "PA", "VRST")                            # XMA20
 stacked(n.place("n", 1.0, 0.15), "HELD", "EN", "HELD")         # XMQ1, VMID kick
 stacked(n.place("n", 0.42, 0.3), "VMID", "RSTD", "HELD")       # XMH
 stacked(n.place("n", 0.42, 0.15), "HELD", "DN", "HELD")        # XMHD
-xma50 = n.place("n", 1.0, 0.5, nf=3)
-xma50.strap([0, 2], Y_N + 0.25, "SB", "left")
-xma50.strap([1, 3], Y_N + 0.75, "QB", "right")
-xma50.gate("HELD")
+input_units(n, "SB", "QB", "HELD")                            # XMA50
 stacked(n.place("n", 1.0, 0.5), "SB", "VRST", "DB")            # XMA4
 stacked(n.place("n", 6.0, 0.5), "TB", "DB", "SB")              # XMA6
 output_mirror(n, "n", 1.0, 0.35, 20, "NA", Y_N + 0.5)       # XMC3, XMN0
