@@ -139,8 +139,8 @@ Three kit clock gates clock every register of the sequencer that changes only on
 | stilmon_bias | 5941 µm² | drawn, signoff figure `stilmon_bias.area_um2` |
 | stilmon_cell | 8483 µm² | drawn, `stilmon_cell.area_um2` |
 | stilmon_comp | 6370 µm² | drawn, `stilmon_comp.area_um2` |
-| stilmon_integ | about 17100 µm² of MIM plate | not drawn; 17 units of 30 × 29 µm for the 30 pF and three of 28 × 28 µm for the 4.8 pF reservoir on VRST |
-| stilmon_seq | 4451 µm² die, 2401 µm² in 243 cells | routed by `flow/run.sh` (CI logic_flow) |
+| stilmon_integ | 29312 µm² | drawn, `stilmon_integ.area_um2` (220 × 133 µm) |
+| stilmon_seq | 4625 µm² die, 2500 µm² in 259 cells | routed by `flow/run.sh` on commit ef7523e |
 
 The plots show diffusion, poly and metal 1 to 4 of each drawn block (`make images`), and the routed sequencer (the layout plot of `flow/run.sh`, reduced to 450 pixels).
 
@@ -148,9 +148,13 @@ The plots show diffusion, poly and metal 1 to 4 of each drawn block (`make image
 |---|---|
 | ![stilmon_bias](img/stilmon_bias.png) | ![stilmon_cell](img/stilmon_cell.png) |
 
-| stilmon_comp | stilmon_seq |
+| stilmon_integ | stilmon_comp |
 |---|---|
-| ![stilmon_comp](img/stilmon_comp.png) | ![stilmon_seq](img/stilmon_seq.png) |
+| ![stilmon_integ](img/stilmon_integ.png) | ![stilmon_comp](img/stilmon_comp.png) |
+
+| stilmon_seq |
+|---|
+| ![stilmon_seq](img/stilmon_seq.png) |
 
 ## Offset and trim
 
