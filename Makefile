@@ -6,9 +6,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUTS := $(patsubst layout/%.py,$(BUILD)/gds/%.gds,$(wildcard layout/stilmon_*.py))
-IMAGES := $(patsubst $(BUILD)/gds/%.gds,doc/img/%.png,$(LAYOUTS))
+MACRO := $(BUILD)/gds/stilmon.gds
+LEF := $(BUILD)/lef/stilmon.lef
+IMAGES := $(patsubst $(BUILD)/gds/%.gds,doc/img/%.png,$(LAYOUTS) $(MACRO))
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout images lint test signoff check sim crossings overrange ripple model-records plots clean
+.PHONY: all cosim layout lef images lint test signoff check sim crossings overrange ripple model-records plots clean
 
 all: cosim layout
 
@@ -32,7 +35,18 @@ $(BUILD)/gds/%.gds: layout/%.py layout/devices.py
 # the comparator places the stage and switch cells
 $(filter $(BUILD)/gds/stilmon_comp%,$(LAYOUTS)): layout/comp_shapes.py layout/stilmon_comp_stage.py layout/stilmon_comp_switch.py
 
-layout: $(LAYOUTS)
+# the macro places the four blocks as their own scripts drew them
+$(MACRO): $(addprefix $(BUILD)/gds/,stilmon_bias.gds stilmon_cell.gds stilmon_comp.gds stilmon_integ.gds)
+
+layout: $(LAYOUTS) $(MACRO)
+
+$(LEF): $(MACRO) layout/stilmon_lef.tcl
+	mkdir -p $(BUILD)/lef
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/stilmon_lef.tcl > $(BUILD)/lef/magic.log 2>&1 \
+		|| { tail -20 $(BUILD)/lef/magic.log; exit 1; }
+	test -f $@
+
+lef: $(LEF)
 
 # committed plots for the README, made from the GDS
 doc/img/%.png: $(BUILD)/gds/%.gds layout/render.py
@@ -48,7 +62,7 @@ lint:
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: cosim layout
+signoff: cosim layout lef
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
