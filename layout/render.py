@@ -5,9 +5,9 @@ import klayout.lay as lay
 
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
-# Diffusion to metal 4, the layers a reviewer reads; the implants and
+# Diffusion to metal 5, the layers a reviewer reads; the implants and
 # markers would hide them.
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (89, 44)}
 
 
 def render(gds, png, width=900):

@@ -181,9 +181,10 @@ for local_x, y, net_ring in ((87.78, 24.0, vssa), (86.78, 33.0, vdda)):
 # STRIP UNDER THE INTEGRATOR
 # Rows between the tops of the bias and the cell (y = -10 and -12) and the
 # integrator. RST and BUF_EN come from the left edge, VMID from the bias's
-# top, VBN from its right end. VSSA rows keep the controls off the bias lines.
+# top, VBN from its right end. VSSA rows keep the controls off the bias
+# lines, and VMID runs lowest, because RST and BUF_EN must cross its drop.
 RST_Y, BUF_EN_Y = -1.2, -1.9
-VMID_Y, VBN_Y, VBP_Y = -3.6, -5.5, -7.5
+VBN_Y, VBP_Y, VMID_Y = -5.5, -7.5, -8.5
 SHIELD_YS = (-2.7, -4.5, -6.5)
 SHIELD_X = integ("BUF_EN")[0] - 0.6
 
@@ -229,7 +230,7 @@ via(drop_x, drop_y, "m1", "m3")
 hline("m3", SHIELD_YS[0], vssa[0], integ("RST")[0] + 1.0)
 via(vssa[0], SHIELD_YS[0], "m3", "m5")
 for y in SHIELD_YS[1:]:
-    hline("m3", y, SHIELD_X, INT_X - 3.0)
+    hline("m3", y, vmid_x - 4.0, INT_X - 3.0)
 vline("m3", SHIELD_X, SHIELD_YS[2], SHIELD_YS[0])
 vline("m3", vbn_riser + 1.0, bias(0.0, 21.5)[1], SHIELD_YS[2])
 
@@ -358,7 +359,8 @@ for name, local_y in (("DOUT", 4.5), ("LATCH", 6.0)):
 # CONTROLS OF THE CELL
 # Each pin rises on metal 4 out of the cell and turns right on its own
 # metal 2 row under the comparator, the leftmost pin on the highest row. A
-# VSSA row on metal 3 lies between the rows and the comparator's capacitors.
+# VSSA row on metal 3 lies between the rows and the comparator's capacitors,
+# and one on metal 2 between the rows and the cell's VBPC line below them.
 CONTROL_TOP = -8.2
 controls = (("UP", 151.63), ("DN", 154.13), ("TRIM0", 159.53), ("TRIM1", 164.82), ("TRIM2", 170.11), ("TRIM3", 175.4))
 for index, (name, local_x) in enumerate(controls):
@@ -371,5 +373,8 @@ for index, (name, local_x) in enumerate(controls):
     port("m2", name, 0.0, row, "right")
 hline("m3", -7.3, vbn_x + 1.0, vssa[2], 0.5)
 via(vssa[2], -7.3, "m3", "m5")
+low_row = CONTROL_TOP - 0.5 * len(controls) - 0.1
+hline("m2", low_row, cell(controls[0][1], 0.0)[0] - 1.0, vssa[2])
+via(vssa[2], low_row, "m2", "m5")
 
 layout.write("build/gds/stilmon.gds")
