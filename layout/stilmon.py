@@ -200,12 +200,13 @@ via(x, BUF_EN_Y, "m2", "m3")
 vline("m2", x, BUF_EN_Y, 0.3)
 port("m3", "BUF_EN", 0.0, BUF_EN_Y, "left")
 
-# VMID from the bias's metal 4 pin
+# VMID from the bias's metal 4 pin, on metal 2 along the strip, where the
+# VSSA rows on metal 3 lie between it and RST
 vmid_x, _ = bias(24.7, 0.0)
 x, _ = integ("VMID")
 vline("m4", vmid_x, bias(0.0, 39.0)[1], VMID_Y, 0.5)
-hline("m4", VMID_Y, vmid_x, x, 0.5)
-via(x, VMID_Y, "m2", "m4")
+via(vmid_x, VMID_Y, "m2", "m4")
+hline("m2", VMID_Y, vmid_x, x)
 vline("m2", x, VMID_Y, 0.3)
 
 # VBN leaves the bias's metal 2 line on metal 2 and turns onto its row
@@ -227,8 +228,7 @@ vline("m3", drop_x, VBP_Y, drop_y)
 via(drop_x, drop_y, "m1", "m3")
 
 # VSSA rows, the joint that ties them, and a shield between the VBN and VBP risers
-hline("m3", SHIELD_YS[0], vssa[0], integ("RST")[0] + 1.0)
-via(vssa[0], SHIELD_YS[0], "m3", "m5")
+hline("m3", SHIELD_YS[0], SHIELD_X, integ("RST")[0] + 1.0)
 for y in SHIELD_YS[1:]:
     hline("m3", y, vmid_x - 4.0, INT_X - 3.0)
 vline("m3", SHIELD_X, SHIELD_YS[2], SHIELD_YS[0])
@@ -236,7 +236,12 @@ vline("m3", vbn_riser + 1.0, bias(0.0, 21.5)[1], SHIELD_YS[2])
 
 # Where RST crosses VMID and VBN, a VSSA plate on metal 3 lies between them.
 x, _ = integ("VMID")
-d.box("m3", x - 0.4, SHIELD_YS[0], integ("VBN")[0] + 0.6, RST_Y + 0.4)
+d.box("m3", x - 0.4, SHIELD_YS[0], integ("VBN")[0] + 0.6, RST_Y + 0.7)
+
+# a narrow VSSA line on metal 2 between the BUF_EN and VMID drops
+x = (integ("BUF_EN")[0] + integ("VMID")[0]) / 2
+via(x, SHIELD_YS[0], "m2", "m3")
+vline("m2", x, SHIELD_YS[0], -0.2, 0.14)
 
 # BOTTOM STRIP
 # VBNC and VBPC leave the bias low on metal 3 and run under the cell to its
