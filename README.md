@@ -50,7 +50,7 @@ The swap charge of a window is not proportional to its swap count s, because the
 | stilmon_cell | `spice/stilmon_cell.spice` | Cascoded up source and trimmed sink, always on, steered to OUT or dumped to a rail. Trim spans −8.5 % to +7.5 % in 16 steps, mid code 8 |
 | stilmon_integ | `spice/stilmon_integ.spice` | 30 pF of MIM, reset switch, and a power-gated class-AB buffer that copies VMID to VRST |
 | stilmon_comp | `spice/stilmon_comp.spice`, `spice/stilmon_comp_stage.spice` | 1 pF coupling capacitor, two auto-zeroed current-limited gain stages, power gating, and a flip-flop that holds DOUT |
-| stilmon | `spice/stilmon.spice` | Top level that wires the four blocks, with estimated wire loads |
+| stilmon | `spice/stilmon.spice` | Top level that wires the four blocks, drawn as the analog macro by `layout/stilmon.py` |
 | stilmon_seq | `rtl/stilmon_seq.sv`, `rtl/stilmon_clock_gate.sv` | Trial counter, DDPM steering on the bit-reversed window count, SAR register, CODE and VALID, with three kit clock gates for every register that changes only on known clocks |
 | stilmon_model | `model/stilmon_model.sv` | Real-number model of the analog core for Icarus, with its figures taken from the block benches at each corner |
 
