@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db
-from devices import Drawing, snap, via_stack
+from devices import Drawing, via_stack
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -31,11 +31,13 @@ INTEG_PINS = {
 # integrator's height with REF and VBN below and the controls above.
 CELL = (136.0, -22.895)
 BIAS = (0.0, -54.93)
+CELL_OUT = (136.165, 4.0)  # on OUT's metal 1 line, in the cell's own um
+COMP_LEFT, COMP_IN_Y = -1.07, 20.85  # in the comparator's own um
 GAP = 10.0  # integrator to comparator
 EDGE = INTEG[0] + INTEG_SIZE[0]  # integrator's right edge
 INT_X = EDGE + 2.3
-COMP = (EDGE + GAP + 1.07, INTEG[1] + INTEG_PINS["INT"][2] + 20.85)
-assert abs(CELL[0] + 136.165 - INT_X) < 1e-6
+COMP = (EDGE + GAP - COMP_LEFT, INTEG[1] + INTEG_PINS["INT"][2] + COMP_IN_Y)
+assert abs(CELL[0] + CELL_OUT[0] - INT_X) < 1e-6
 
 # macro outline: the blocks, then the VDDA ring and the VSSA ring outside it
 CORE = (-0.18, BIAS[1] - 0.125, CELL[0] + 282.115, INTEG[1] + INTEG_SIZE[1])
@@ -57,7 +59,7 @@ place("stilmon_comp", *COMP, mirror=True)
 
 
 def integ(pin):
-    layer, x, y = INTEG_PINS[pin]
+    _, x, y = INTEG_PINS[pin]
     return INTEG[0] + x, INTEG[1] + y
 
 
@@ -84,7 +86,7 @@ def check_integ_pins():
         for shape in block.shapes(index).each():
             if shape.is_text():
                 found[shape.text_string] = (shape.dtext.x, shape.dtext.y)
-    for pin, (layer, x, y) in INTEG_PINS.items():
+    for pin, (_, x, y) in INTEG_PINS.items():
         fx, fy = found[pin]
         if abs(fx - x) > 0.6 or abs(fy - y) > 0.6:
             raise SystemExit(f"stilmon_integ moved {pin} to ({fx}, {fy})")
@@ -171,7 +173,8 @@ for local_y, spoke_x, net_ring in ((5.0, 133.2, vdda), (-5.0, 134.7, vssa)):
     via(x, y, "m1", "m4")
 
 # COMPARATOR SUPPLIES
-# Metal 3 from its two metal 2 straps on the right edge; VDDA crosses VSSA's.
+# Metal 3 from its two metal 2 straps on the right edge. VDDA's crosses the
+# VSSA strap.
 for local_x, y, net_ring in ((87.78, 24.0, vssa), (86.78, 33.0, vdda)):
     x, _ = comp(local_x, 0.0)
     via(x, y, "m2", "m3")
@@ -182,7 +185,8 @@ for local_x, y, net_ring in ((87.78, 24.0, vssa), (86.78, 33.0, vdda)):
 # Rows between the tops of the bias and the cell (y = -10 and -12) and the
 # integrator. RST and BUF_EN come from the left edge, VMID from the bias's
 # top, VBN from its right end. VSSA rows keep the controls off the bias
-# lines, and VMID runs lowest, because RST and BUF_EN must cross its drop.
+# lines. RST must cross the VMID drop, so VMID runs lowest, on metal 2
+# under the VSSA rows.
 RST_Y, BUF_EN_Y = -1.2, -1.9
 VBN_Y, VBP_Y, VMID_Y = -5.5, -7.5, -8.5
 SHIELD_YS = (-2.7, -4.5, -6.5)
@@ -200,8 +204,7 @@ via(x, BUF_EN_Y, "m2", "m3")
 vline("m2", x, BUF_EN_Y, 0.3)
 port("m3", "BUF_EN", 0.0, BUF_EN_Y, "left")
 
-# VMID from the bias's metal 4 pin, on metal 2 along the strip, where the
-# VSSA rows on metal 3 lie between it and RST
+# VMID from the bias's metal 4 pin, then on metal 2 along the strip
 vmid_x, _ = bias(24.7, 0.0)
 x, _ = integ("VMID")
 vline("m4", vmid_x, bias(0.0, 39.0)[1], VMID_Y, 0.5)
@@ -291,7 +294,7 @@ port("m4", "IREF", 0.0, y, "left")
 # pin, the comparator's IN and the top edge, between two VSSA metal 4 lines.
 # VRST and VBN cross under it on metal 2 with a VSSA plate on metal 3 between.
 int_y = integ("INT")[1]
-out_x, out_y = cell(136.165, 4.0)
+out_x, out_y = cell(*CELL_OUT)
 via(out_x, out_y, "m1", "m4")
 vline("m4", INT_X, out_y, TOP, 0.5)
 d.box("m4", EDGE - 0.5, int_y - 0.5, EDGE + 8.75, int_y + 0.5)
