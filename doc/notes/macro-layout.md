@@ -112,7 +112,7 @@ Every figure below is from the tree of commit 4552b5d (the same geometry as bc06
 
 The macro was LVS and DRC clean on its first layout too. At ss_cold the blocks' own extractions give 975.6 ns, so that margin belongs to the integrator's settling, not to the straps.
 
-MODEL_MATCH
+model_match at tt and 0 nA on the extracted macro (`signoff sim CONFIG model_match --corner tt --at iin=0` on the copy of `signoff/stilmon.toml` described below) gave model code 128 against transistor code 128 in both conversions, a difference of 0 LSB against the limit of 1 LSB, in 12 min 56 s of wall time.
 
 ### Conversion on the extracted macro
 
@@ -128,5 +128,16 @@ MODEL_MATCH
 | | blocks' extractions | 128, 128 | 3.2131 | 7 min 38 s | 9 min 30 s |
 
 The macro's extraction has 1112 capacitors of 4648 fF against 1091 of 4151 fF in the blocks' four, most of the difference between the supplies and the shields, and no net that the blocks do not have. Its conversion takes 3 % longer on average over the three pairs (+5 %, -3 % and +7 %), which is within the spread between runs, so the rows that convert on the macro keep their run time in CI. The macro configuration adds its drawn checks (about 40 s) and the wake-up row at three corners (about 2 min on one core).
+
+The same conversion at the other two corners, on the layout of commit 4552b5d (`--corner ss_cold` and `--corner ff_hot`), ran while one or two other runs of the same kind were going:
+
+| Corner | View | Code (first, steady) | Analog power (uW) | Worst VRST - VDDA/2 at a reset's end (mV) | Wall time |
+|---|---|---|---|---|---|
+| ss_cold | extracted macro | 128, 128 | 2.8207 | -54.90 | 6 min 41 s |
+| ss_cold | blocks' extractions | 128, 128 | 2.8301 | -54.87 | 5 min 57 s |
+| ff_hot | extracted macro | 129, 129 | 3.8352 | -3.90 | 6 min 48 s |
+| ff_hot | blocks' extractions | 129, 129 | 3.8129 | -3.91 | 7 min 8 s |
+
+The reset level at ss_cold is the same in both views, so it comes from the integrator and not from the straps.
 
 In those copies the run folders' cells.spice show which view each bench takes: conversion and wakeup have the flat stilmon subcircuit alone, model_match has it first, ahead of the blocks' extractions that its block decks use, so ngspice ignores the schematic stilmon that the conversion deck includes ("redefinition of .subckt stilmon, ignored"), and bias_dc has stilmon_bias alone. The wake-up deck's probes inside the macro (xdut.xinteg.held, xdut.xcomp.hold1) are renamed by signoff to the flat nets.
