@@ -110,7 +110,7 @@ Every figure below is from the tree of commit 4552b5d (the same geometry as bc06
 | lef | 17 pins, 0 pieces of metal under no PIN or OBS, 436.295 x 206.095 um |
 | macro_wakeup | 659.6 ns at tt, 976.1 ns at ss_cold, 667.6 ns at ff_hot, against 1000 ns, extracted macro; about 40 s a corner |
 
-The macro was LVS and DRC clean on its first layout too. At ss_cold the blocks' own extractions give 975.6 ns, so that margin belongs to the integrator's settling, not to the straps.
+The committed configuration itself, `signoff run signoff/stilmon_macro.toml -j 2`, ended in SIGNOFF PASS in 1 min 21 s on a tree that joins these commits to main's commit 6b1768a, whose integrator GDS has the same geometry. The macro was LVS and DRC clean on its first layout too. At ss_cold the blocks' own extractions give 975.6 ns, so that margin belongs to the integrator's settling, not to the straps.
 
 model_match at tt and 0 nA on the extracted macro (`signoff sim CONFIG model_match --corner tt --at iin=0` on the copy of `signoff/stilmon.toml` described below) gave model code 128 against transistor code 128 in both conversions, a difference of 0 LSB against the limit of 1 LSB, in 12 min 56 s of wall time.
 
