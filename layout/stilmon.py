@@ -95,7 +95,7 @@ def check_integ_pins():
 check_integ_pins()
 
 
-# WIRING HELPERS
+# LINES, VIAS AND PORTS
 # Lines run w/2 past both ends, so that two of them meet in a square
 # corner, but never past the macro's edge.
 def hline(layer, y, x1, x2, w=0.3):
