@@ -48,7 +48,7 @@ The swap charge of a window is not proportional to its swap count s, because the
 |---|---|---|
 | stilmon_bias | `spice/stilmon_bias.spice` | Cascoded PMOS reference from IREF, low-voltage cascode gates, VMID = VDDA/2 from a symmetric stack, and VBN for the power-gated blocks |
 | stilmon_cell | `spice/stilmon_cell.spice` | Cascoded up source and trimmed sink, always on, steered to OUT or dumped to a rail. Trim spans −8.5 % to +7.5 % in 16 steps, mid code 8 |
-| stilmon_integ | `spice/stilmon_integ.spice` | 30 pF of MIM, reset switch, and a power-gated class-AB buffer that copies VMID to VRST |
+| stilmon_integ | `spice/stilmon_integ.spice` | 30 pF of MIM, reset switch, and a power-gated class-AB buffer that copies a VMID sample taken in reset to VRST |
 | stilmon_comp | `spice/stilmon_comp.spice`, `spice/stilmon_comp_stage.spice` | 1 pF coupling capacitor, two auto-zeroed current-limited gain stages, power gating, and a flip-flop that holds DOUT |
 | stilmon | `spice/stilmon.spice` | Top level that wires the four blocks, drawn as the analog macro by `layout/stilmon.py` |
 | stilmon_seq | `rtl/stilmon_seq.sv`, `rtl/stilmon_clock_gate.sv` | Trial counter, DDPM steering on the bit-reversed window count, SAR register, CODE and VALID, with three kit clock gates for every register that changes only on known clocks |
@@ -67,8 +67,9 @@ The bias, the cell, the integrator and the comparator are drawn by klayout.db sc
 | stilmon_integ | 29312 µm² | ![stilmon_integ](doc/img/stilmon_integ.png) |
 | stilmon_comp | 6370 µm² | ![stilmon_comp](doc/img/stilmon_comp.png) |
 | stilmon_comp_stage, stilmon_comp_stage_wide, stilmon_comp_switch (inside stilmon_comp) | 172, 271 and 12 µm² | ![stage](doc/img/stilmon_comp_stage.png) ![wide stage](doc/img/stilmon_comp_stage_wide.png) ![switch](doc/img/stilmon_comp_switch.png) |
+| stilmon, the analog macro | 89918 µm² (436.3 × 206.1 µm) | ![stilmon](doc/img/stilmon.png) |
 
-The cell's up and sink mirrors are two common-centroid arrays (ABBA between dummies), and its fifteen trim divider units sit in one row in an interleaved bit order. The bias places its reference and mirror units in one row between dummies, and the comparator keeps each auto-zero switch with its half-size dummies on one diffusion. The integrator puts its 30 pF on one VSSA plate above a channel of metal 3 tracks, with INT kept out of the channel and the VMID sample between two VSSA tracks. The notes on each layout give the floorplan and the checks.
+The cell's up and sink mirrors are two common-centroid arrays (ABBA between dummies), and its fifteen trim divider units sit in one row in an interleaved bit order. The bias places its reference and mirror units in one row between dummies, and the comparator keeps each auto-zero switch with its half-size dummies on one diffusion. The integrator puts its 30 pF on one VSSA plate above a channel of metal 3 tracks, with INT kept out of the channel and the VMID sample between two VSSA tracks. The macro (`layout/stilmon.py`) places the four blocks at fixed origins, straps their nets with VSSA shields beside INT and the bias lines, draws VDDA and VSSA rings on metal 5 and labels every port at its edge, and `make lef` writes its LEF abstract with Magic (`layout/stilmon_lef.tcl`). `signoff run signoff/stilmon_macro.toml` checks its DRC, LVS, extraction and LEF, and the converter benches (conversion, model_match) simulate its extraction, straps included. The notes on each layout give the floorplan and the checks.
 
 ## Results
 
