@@ -58,7 +58,7 @@ Each trial is 263 clocks. INT is reset to VRST for clocks 0 to 5, the window run
 
 ## Layout
 
-The bias, the cell, the integrator and the comparator are drawn by klayout.db scripts in `layout/` (`make layout` writes `build/gds/CELL.gds`), with the device shapes of `layout/devices.py`. The comparator places its gain stages and auto-zero switches as drawn cells of their own, which the stability and noise benches open. Each block passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in netgen, in `signoff run signoff/stilmon_CELL.toml`. The benches simulate their extracted netlists, and the benches' kit logic buffers come from the kit's layout. The plots below show diffusion, poly and metal 1 to 4, and are made from the GDS by `make images` (`layout/render.py`).
+The bias, the cell, the integrator and the comparator are drawn by klayout.db scripts in `layout/` (`make layout` writes `build/gds/CELL.gds`), with the device shapes of `layout/devices.py`. The comparator places its gain stages and auto-zero switches as drawn cells of their own, which the stability and noise benches open. Each block passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in netgen, in `signoff run signoff/stilmon_CELL.toml`. The benches simulate their extracted netlists, and the benches' kit logic buffers come from the kit's layout. The plots below show diffusion, poly and metal 1 to 5, and are made from the GDS by `make images` (`layout/render.py`).
 
 | Block | Area | Layout |
 |---|---|---|

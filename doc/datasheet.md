@@ -140,9 +140,10 @@ Three kit clock gates clock every register of the sequencer that changes only on
 | stilmon_cell | 8483 µm² | drawn, `stilmon_cell.area_um2` |
 | stilmon_comp | 6370 µm² | drawn, `stilmon_comp.area_um2` |
 | stilmon_integ | 29312 µm² | drawn, `stilmon_integ.area_um2` (220 × 133 µm) |
+| stilmon (analog macro) | 89918 µm² | drawn, `stilmon.area_um2` (436.3 × 206.1 µm), LEF from `make lef` |
 | stilmon_seq | 4625 µm² die, 2500 µm² in 259 cells | routed by `flow/run.sh` on commit ef7523e |
 
-The plots show diffusion, poly and metal 1 to 4 of each drawn block (`make images`), and the routed sequencer (the layout plot of `flow/run.sh`, reduced to 450 pixels).
+The plots show diffusion, poly and metal 1 to 5 of each drawn block (`make images`), and the routed sequencer (the layout plot of `flow/run.sh`, reduced to 450 pixels).
 
 | stilmon_bias | stilmon_cell |
 |---|---|
@@ -152,9 +153,9 @@ The plots show diffusion, poly and metal 1 to 4 of each drawn block (`make image
 |---|---|
 | ![stilmon_integ](img/stilmon_integ.png) | ![stilmon_comp](img/stilmon_comp.png) |
 
-| stilmon_seq |
-|---|
-| ![stilmon_seq](img/stilmon_seq.png) |
+| stilmon (analog macro) | stilmon_seq |
+|---|---|
+| ![stilmon](img/stilmon.png) | ![stilmon_seq](img/stilmon_seq.png) |
 
 ## Offset and trim
 
@@ -222,7 +223,6 @@ The INL is within ±0.35 LSB at every corner. The long spectrum reads about 3.5 
 
 ## Limitations
 
-- The top level is not drawn yet, so the figures on the extracted blocks still have estimated wiring between them.
 - At ff_hot the code at 0 nA reads 129 (ideal 128). The reset buffer's offset differs between its reset and auto-zero states there (VRST at the end of the auto-zero sits 1.9 mV below its reset level on the drawn integrator), and INT's residues sit about 1.1 mV above their ideal values for reasons not yet traced (see the note on the code at 0 nA at ff_hot).
 - VDDA ripple from 30 kHz up moves the code by up to 2 LSB for 10 mV peak (300 kHz, tt), because the comparator's first stage follows VDDA between its auto-zero and the strobe. Ripple at 7 kHz and below does not move it (see Supply rejection).
 - The up and sink currents one clock after a swap are 0.27 to 0.43 % below their static values, against the plan's 0.1 %, because the idle output cascode keeps drawing from OUT while its source drifts. The window bench includes this charge.
