@@ -4,7 +4,7 @@
 
 **Fix.** The switch is gone. After the 10 µs supply ramp the reset is held for at least 40 µs, and for a positive input until INT has reached VDDA (1.1·vdd·32 pF/Iin, at most 800 µs), so every run starts its first conversion from a rail. A negative or zero input leaves INT near VSSA after the ramp. The bench runs two conversions back to back, and the post script prints the first (`code_first`, `code_error_first_lsb`) and the second (`code`, `code_error_steady_lsb`). `code_error_lsb`, which the code rows read, is the worse of the two. The analog power is that of the second conversion. `model_match` compares the second transistor code with the second code of a two-conversion model run, because the model starts with INT at VRST. The input can step from `iin_before` to `iin` after `step_after` conversions, which the overrange runs use.
 
-The first reset settles INT from either rail within its six clocks. Since the reset buffer follows a VMID sample taken in reset (the note on supply rejection), the sample itself is empty at power-up and settles over the resets of the first conversion, which then reads wrong (127 against 129 at ff_hot and 0 nA). The sequencer therefore loads no code and raises no VALID for the first conversion after reset, and the first valid code is that of the second conversion. The bench still runs two conversions, so `code_first` (the first valid conversion) and `code` (the last) now read the same conversion, which is already in steady state, and `model_match` compares it with the model's second reported code.
+The first reset settles INT from either rail within its six clocks. Since the reset buffer follows a VMID sample taken in reset (the note on supply rejection), the sample itself is empty at power-up and settles over the resets of the first conversion, which then reads wrong (127 against 129 at ff_hot and 0 nA). The sequencer therefore loads no code and raises no VALID for the first conversion after reset, and the first valid code is that of the second conversion. The sample fills from the 9 nA VMID stack, so at ss_cold it takes about a millisecond to reach VMID. In a conversion at ss_cold and 0 nA on the extracted macro (`signoff sim signoff/stilmon.toml conversion --corner ss_cold --at iin=0` on commit 86ec521), VRST at the end of each reset sat −727, −357 and −135 mV from VDDA/2 in the first three trials, −62 mV in the first trial of the second conversion and −23 mV after seventeen trials. The threshold comes from the same sample, so the code still read 128, but the sensor's 100 MΩ turns that offset into an input error of 0.6 nA (0.4 LSB) in the first valid conversion at ss_cold, which fades over the next milliseconds. The bench still runs two conversions, so `code_first` (the first valid conversion) and `code` (the last) now read the same conversion, which is already in steady state, and `model_match` compares it with the model's second reported code.
 
 ## Runs
 
