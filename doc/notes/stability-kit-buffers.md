@@ -10,7 +10,7 @@
 - The run stops with an ngspice error, and prints no figure, when a loop is not above 0 dB near 0 degrees at 10 Hz and below 0 dB at 10 GHz, when its gain rises more than 6 dB above its value at 10 Hz anywhere in the sweep, or when the margin falls outside ±180 degrees. signoff then reports the row as not measured, which fails it. On the tree of commit 7882fe6 the new bench stops at ff_hot on the auto-zero loop, which ends at 2.5 dB at 10 GHz.
 - The benches take sky130_fd_sc_hd__buf_1 and buf_2 from the kit's GDS again. These are the only kit cells that the benches place.
 
-The runs outside CI (`benches/outside_ci.toml`) still simulate both buffers from the kit's netlists. Their recorded figures were made that way, and none of those runs was repeated.
+The runs outside CI (`benches/outside_ci.toml`) simulated both buffers from the kit's netlists up to commit 86ec521, and the figures recorded from those runs (the crossings, overrange and ripple notes) were made that way. From then on that configuration takes the buffers, the drawn integrator and the macro as signoff/stilmon.toml does.
 
 ## Results
 
