@@ -38,7 +38,10 @@ Vinject inject 0 dc 0 ac 1
 Iref_copy iref_copy 0 200n
 Rref_copy iref_copy 0 100g
 Xbias_copy vdda 0 iref_copy vbp_copy vbpc_copy vbnc_copy vmid_copy vbn_copy stilmon_bias
-Xcopy vdda 0 vbn_copy vmid_copy rst buf_en int_copy vrst_copy stilmon_integ
+* The copy stays in the reset state. With RST low its VMID sample has no DC
+* path, and such a node spoils the AC solution of the whole deck.
+Xrst_copy vlog 0 0 vlog vlog rst_copy sky130_fd_sc_hd__buf_1
+Xcopy vdda 0 vbn_copy vmid_copy rst_copy buf_en int_copy vrst_copy stilmon_integ
 Rsens_copy sens int_copy 100meg
 Csens_copy int_copy 0 2p
 
@@ -117,8 +120,7 @@ foreach autozero 0 1
     set state = reset
   end
   op
-  * The copy's VMID sample has no DC path with RST low, so an operating point
-  * cannot hold it, and the copy is compared in the reset state alone.
+  * the copy is compared in the reset state alone
   if $autozero = 0
     let match = (v(vrst) - v(vrst_copy))*1000
     echo "op_match_{$state}_mv = $&match"
