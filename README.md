@@ -73,40 +73,42 @@ The cell's up and sink mirrors are two common-centroid arrays (ABBA between dumm
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 97f5616 (2026-12-25), in which every configuration ended in SIGNOFF PASS. Every transistor figure is simulated with the extracted bias, cell and comparator. The integrator, the top-level wiring, the stage copies that the stability and noise benches open and the benches' logic buffers are simulated from their schematics, which is why signoff's own table says "met on the schematic" for each row. Each conversion run starts from the power-up state with INT at a rail and converts twice, and the code rows read the worse of the two. The datasheet (`doc/datasheet.md`) gives every figure with its run.
+The figures below come from the clean-clone run of `.ci/run` on commit 28b53fb (2026-12-25, empty HOME), in which all six configurations ended in SIGNOFF PASS. Every transistor figure is simulated on extracted layouts: the converter benches on the extracted macro, the block benches on the extracted blocks, and the benches' kit buffers from the kit's layout. The one exception is the stability row, which opens the reset buffer's loop in schematic copies of the buffer, the reset switch and the array, because the drawn integrator holds them flat, so signoff's table says "met on the schematic" for it alone. Each conversion run starts from the power-up state with INT at a rail and converts twice. The first conversion after reset raises no VALID, so the code rows read the second. The datasheet (`doc/datasheet.md`) gives every figure with its run.
 
 | Row | Limit | Result | Worst case |
 |---|---|---|---|
-| Code error at −180, −90, 0, 90, 180 nA, tt | ±2 LSB | −0.2 to +0.6 LSB (codes 13, 71, 128, 186, 243 in both conversions) | −90 nA |
-| Code error at −180, 0, 180 nA, every corner | ±4 LSB | −0.2 to +2.0 LSB (ss_cold 13, 128, 244; ff_hot 14, 130 then 129, 244) | ff_hot, 0 nA, first conversion |
+| Code error at −180, −90, 0, 90, 180 nA, tt | ±2 LSB | −0.4 to +0.4 LSB (codes 13, 70, 128, 186, 243) | ±90 nA |
+| Code error at −180, 0, 180 nA, every corner | ±4 LSB | −0.2 to +1.0 LSB (ss_cold 13, 128, 244; ff_hot 13, 129, 243) | ff_hot, 0 nA |
 | Iup − Idn, 30 fixed-seed samples, tt, mean ± 3σ | ±12.5 nA | −6.43 to +6.92 nA | |
 | Iup − Idn at the best trim code (project row) | ±3.125 nA | −1.85 to +1.94 nA | |
 | Model code error over mismatch at the best trim code, every corner (project rows) | ±4 LSB | −3.03 to +2.91 LSB | tt, +180 nA |
-| Window charge of a real DDPM window, trial codes 16 to 240, every corner (project row) | ±25 fC | −1.1 to +24.0 fC | ff_hot, code 128 |
-| Analog power with the reference branch, tt, 0 nA | 4 µW | 3.22 µW | |
-| Analog plus logic power, tt, 0 nA (stretch) | 12 µW | 8.26 µW (5.04 µW of sequencer) | |
-| Phase margin, every loop | 60° | 66.0° to 116.2° | reset buffer with RST low, tt |
-| Wake-up settling, reset buffer and comparator | 1000 ns | 281 to 933 ns | INT after a 0.8 V step, ss_cold |
+| Window charge of a real DDPM window, trial codes 16 to 240, every corner (project row) | ±25 fC | −1.8 to +23.8 fC | ff_hot, code 128 |
+| Threshold shift for a 20 mV VDDA step between reset and auto-zero (project row) | ±0.5 mV | −0.24 to +0.25 mV | ff_hot |
+| Net step on INT from the release to the strobe, drawn integrator (project row) | ±0.3 mV | −0.12 to +0.00 mV | ss_cold |
+| Analog power with the reference branch, tt, 0 nA | 4 µW | 3.21 µW | |
+| Analog plus logic power, tt, 0 nA (stretch) | 12 µW | 8.24 µW (5.03 µW of sequencer) | |
+| Phase margin, every loop | 60° | 67.6° to 117.0° | reset buffer with RST low, tt |
+| Wake-up settling, reset buffer and comparator | 1000 ns | 224 to 976 ns | INT after a 0.8 V step, ss_cold |
 | Model SNDR, 90 % sine, 4096 conversions | 43 dB (stretch 46 dB) | 47.9 to 48.3 dB | ss_cold |
-| Model code − transistor code, tt, second conversion | ±1 LSB | 0 at all five inputs | |
+| Model code − transistor code, tt | ±1 LSB | 0 at all five inputs | |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | |
-| Sequencer setup and hold slack, 5 % derate | 0 ns | 8.97 ns, 0.16 ns | hold at the fast corner |
+| Sequencer setup and hold slack, 5 % derate | 0 ns | 8.87 ns, 0.15 ns | hold at the fast corner |
 | Sequencer routing and DRC violations | 0 | 0 | |
-| Trim step and span, comparator lag and ramp decisions (project rows) | | met at every corner | |
+| Trim step and span, comparator lag, ramp decisions and noise (project rows) | | met at every corner | |
 
-That run took 2778 s on an otherwise idle 8-core machine, 1454 s of it in the rows and 1250 s in the planted faults, where the comparator fault reran the model's sine at each corner one after another. Commit bd7fb52 aims that fault at a new row on the comparator's noise, which runs in seconds. The clean-clone run of commit 71ee1cd (empty HOME, nothing else on the machine) then took 1476 s, 1397 s of it in the rows and 12 s in the faults, gave the same figures as the table above with the new row at 339 to 383 µV against 500 µV, and ended in SIGNOFF PASS on all four configurations.
+That run took 1521 s on an otherwise idle 8-core machine, 1382 s of it in the rows of `signoff/stilmon.toml` and 20 s in its planted faults. An earlier clean-clone run of commit 86ec521 failed the stability row (the note on the stability bench with the VMID sample), with a comparator design run of two ngspice jobs beside it.
 
-At ff_hot the code at 0 nA reads 130 and then 129 (ideal 128), because the comparator auto-zeros on a VRST that the reset buffer has not fully restored after its droop over the window (see the note on the code at 0 nA at ff_hot). The cell's swap charge, which held the code at 0 nA to 127 at tt and the model's SNDR to 44 to 46 dB, is cured (see the note on the cell swap charge).
+At ff_hot the code at 0 nA reads 129 (ideal 128). Three recorded attempts, the VMID sample, a larger auto-zero bias and the drawn integrator, did not bring it to 128 (see the note on the code at 0 nA at ff_hot). VDDA ripple of 10 mV peak from 30 kHz up still moves the code by up to 2 LSB, because the comparator's first stage follows VDDA between auto-zero and strobe. That stands in `signoff/pending` with the note on supply rejection.
 
-Outside CI, on the tree of commit 0e2eaec and before the cell's cure, the conversions at the four corner crossings read within 1 LSB of the ideal and the comparator made no wrong decision there (see the note on the corner crossings), and the converter clipped to 255 and 0 at ±250 nA at tt and ff_hot and read +90 nA as 186 (ideal 185.6) right after either, as after a conversion at +90 nA (see the note on overrange). These runs were not repeated on the present cell.
+Outside CI, on the tree of commit 0e2eaec and before the cell's cure, the conversions at the four corner crossings read within 1 LSB of the ideal and the comparator made no wrong decision there (see the note on the corner crossings), and the converter clipped to 255 and 0 at ±250 nA at tt and ff_hot and read +90 nA as 186 (ideal 185.6) right after either, as after a conversion at +90 nA (see the note on overrange). These runs were not repeated on the present design or on the extracted macro.
 
-Known weaknesses are kept in the design notes and in the datasheet's limitations: the reset level at the auto-zero, the cell's current one clock after a swap, the 5 to 7 µs recovery of the cell's currents after OUT has sat at a rail, and the bias with no start-up aid.
+Known weaknesses are kept in the design notes and in the datasheet's limitations: the code at 0 nA at ff_hot, the comparator's supply rejection above 30 kHz, the fill time of the VMID sample at ss_cold, the cell's current one clock after a swap, the 5 to 7 µs recovery of the cell's currents after OUT has sat at a rail, and the bias with no start-up aid.
 
 ## Sign-off
 
 The project needs the `signoff` command, installed on the build machines, to judge what it builds. `signoff run signoff/stilmon.toml` runs every bench at the corners of `signoff/stilmon.limits.toml` (tt; ss, 1.62 V, 0 °C; ff, 1.98 V, 85 °C) and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows or parts are still open the verdict is SIGNOFF OPEN, and `signoff/pending` lists each of them with its reason.
 
-`signoff/stilmon.limits.toml` is a copy of the locked limits and must stay equal to them. `signoff/stilmon.toml` adds the benches, the block list with the layouts of the drawn blocks, the project's own rows (trim step and span, trimmed offset, window charge, comparator lag, ramp decisions and noise, the model's code error over mismatch, the threshold shift from a supply step) and five planted faults: three in the sequencer caught by the logic bench, one in the integrator's reservoir (netlist and layout) caught by the stability row, and one in the comparator's stage (netlist and stage layouts) that raises the noise the model takes for its decisions, caught by the comparator noise row. `signoff/stilmon_bias.toml`, `signoff/stilmon_cell.toml`, `signoff/stilmon_integ.toml` and `signoff/stilmon_comp.toml` check each drawn block on its own: DRC, LVS, extraction and one row from its block bench at the three corners (the integrator's is the net step on INT from the release to the strobe). The cell's configuration also holds the planted layout fault.
+`signoff/stilmon.limits.toml` is a copy of the locked limits and must stay equal to them. `signoff/stilmon.toml` adds the benches, the block list with the layouts of the drawn blocks, the project's own rows (trim step and span, trimmed offset, window charge, comparator lag, ramp decisions and noise, the model's code error over mismatch, the threshold shift from a supply step) and five planted faults: three in the sequencer caught by the logic bench, one in the integrator's reservoir (netlist and layout) caught by the stability row, and one in the comparator's stage (netlist and stage layouts) that raises the noise the model takes for its decisions, caught by the comparator noise row. `signoff/stilmon_bias.toml`, `signoff/stilmon_cell.toml`, `signoff/stilmon_integ.toml` and `signoff/stilmon_comp.toml` check each drawn block on its own, and `signoff/stilmon_macro.toml` the macro with its LEF and a wake-up row on its extraction: DRC, LVS, extraction and one row from its block bench at the three corners (the integrator's is the net step on INT from the release to the strobe). The cell's configuration also holds the planted layout fault.
 
 ## Building and testing
 
