@@ -12,7 +12,7 @@ Every figure names the run that made it and what was simulated:
 - **schematic** means a block bench on schematic copies, where named.
 - **model** means the real-number model in Icarus, with its figures measured at the same corner by the block benches on the extracted netlists.
 
-Unless stated, the figures come from CI: the clean-clone `.ci/run` of commit 97f5616 (2026-12-25, empty HOME, SIGNOFF PASS on all four configurations), `signoff run signoff/stilmon.toml`. Trim is at mid code (8) unless stated. Every transistor run starts from the power-up state and converts twice, and the code rows read the worse of the two conversions.
+Unless stated, the figures come from CI: the clean-clone `.ci/run` of commit 28b53fb (2026-12-25, empty HOME, SIGNOFF PASS on all six configurations), `signoff run signoff/stilmon.toml`, with the converter benches on the extracted macro. Trim is at mid code (8) unless stated. Every transistor run starts from the power-up state and converts twice, and the code rows read the second conversion, the first that raises VALID.
 
 ## Pins
 
@@ -78,7 +78,7 @@ While RST_N is low the sequencer holds RST open and the cell dumps both of its c
 
 ### Supply rejection
 
-INT's reset level and the comparator's threshold come from one sample of VMID, held on a VSSA-referenced capacitor from the reset to the strobe, so the supply can move within a trial without moving the decision. A 20 mV step of VDDA between a trial's reset and its auto-zero shifts the threshold against INT's reset level by 0.11 mV at tt, 0.09 mV at ss_cold and 0.16 mV at ff_hot (0.05 LSB at most, project row `supply_threshold`, schematic integrator on commit d07f85f). The same step moved it by 9.5 to 9.9 mV when the buffer followed VMID directly. Conversions with VDDA ripple are recorded in the note on supply rejection.
+INT's reset level and the level that VRST is driven back to for the auto-zero come from one sample of VMID, held on a VSSA-referenced capacitor from the reset to the strobe, so a supply change within a trial does not move one against the other. A 20 mV step of VDDA between a trial's reset and its auto-zero shifts the threshold against INT's reset level by 0.19 mV at tt, 0.18 mV at ss_cold and 0.25 mV at ff_hot (0.08 LSB at most, project row `supply_threshold`, CI on the extracted integrator and comparator). The same step moved it by 9.5 to 9.9 mV when the buffer followed VMID directly (schematic integrator). The comparator's own threshold still follows VDDA between its auto-zero and the strobe, so 10 mV peak of ripple moves the code by up to 2 LSB from 30 kHz up and not at 7 kHz and below (the ripple runs in the note on supply rejection, and Limitations).
 
 ### Input rate
 
@@ -86,36 +86,38 @@ The converter has no sample-and-hold. Each trial integrates the input over its o
 
 ## Electrical characteristics
 
-Min and max are over the three corners unless the row names one corner. "CI" is the clean-clone `.ci/run` of commit 97f5616.
+Min and max are over the three corners unless the row names one corner. "CI" is the clean-clone `.ci/run` of commit 28b53fb.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Run, netlist |
 |---|---|---|---|---|---|---|
 | Resolution | | | 8 | | bit | |
 | Conversion rate | 4 MHz clock, 2104 clocks | | 1901 | | S/s | |
-| Code error, first and second conversion | −180, −90, 0, 90, 180 nA, tt | −0.2 | codes 13, 71, 128, 186, 243 in both | +0.6 | LSB | CI, extracted |
-| Code error, first and second conversion | −180, 0, 180 nA, every corner | −0.2 | | +2.0 (ff_hot, 0 nA, first) | LSB | CI, extracted (ss_cold 13, 128, 244; ff_hot 14, 130 then 129, 244) |
+| Code error, first valid conversion | −180, −90, 0, 90, 180 nA, tt | −0.4 | codes 13, 70, 128, 186, 243 | +0.4 | LSB | CI, extracted macro |
+| Code error, first valid conversion | −180, 0, 180 nA, every corner | −0.2 | | +1.0 (ff_hot, 0 nA) | LSB | CI, extracted macro (ss_cold 13, 128, 244; ff_hot 13, 129, 243) |
 | Iup − Idn, trim at mid code | 30 mismatch samples, mean ± 3σ | −6.43 | mean 0.25 | +6.92 | nA | CI, extracted cell |
 | Iup − Idn, best trim code | 30 mismatch samples, mean ± 3σ | −1.85 | mean 0.04 | +1.94 | nA | CI, extracted cell |
 | Code error over mismatch, best trim code | −180, 0, +180 nA, 30 samples each corner, mean ± 3σ, before rounding | −3.03 (tt, +180 nA) | | +2.91 (tt, +180 nA) | LSB | CI model_mismatch, model on the extracted bias and cell |
-| Window charge, real DDPM window from idle | trial codes 16, 64, 128, 192, 240 | −1.1 (ss_cold) | −0.5 to +11.1 | +24.0 (ff_hot, code 128) | fC | CI cell_windows, extracted cell |
-| Analog supply power | 0 nA, with the reference branch, second conversion | | 3.22 | | µW | CI, extracted |
-| Analog supply power | ±180 nA and 0 nA, every corner | 2.64 (ss_cold, +180 nA) | 2.98 to 3.32 | 3.93 (ff_hot, −180 nA) | µW | CI, extracted |
-| Logic power | one conversion's activity, tt Liberty | | 5.04 | | µW | CI logic_flow and conversion at tt, 0 nA, routed sequencer |
-| Analog plus logic power | 0 nA | | 8.26 | | µW | CI conversion at tt, 0 nA |
-| Reset level VRST − VDDA/2 | worst trial of the second conversion | −4.7 | | −2.4 | mV | CI conversion, extracted |
-| Phase margin, every feedback loop | reset buffer, auto-zero loops | 66.0 | 66.0 | 116.2 | ° | CI stability, schematic stage copies |
-| Wake-up settling | reset buffer and comparator after enable | 281 | 323 to 593 | 933 | ns | CI wakeup, extracted |
-| Comparator offset after auto-zero | decision bench | −0.18 | −0.18 | −0.04 | mV | CI comp_decision, extracted |
+| Window charge, real DDPM window from idle | trial codes 16, 64, 128, 192, 240 | −1.8 (ss_cold) | −0.5 to +11.2 | +23.8 (ff_hot, code 128) | fC | CI cell_windows, extracted cell |
+| Analog supply power | 0 nA, with the reference branch, second conversion | | 3.21 | | µW | CI, extracted macro |
+| Analog supply power | ±180 nA and 0 nA, every corner | 2.63 (ss_cold, +180 nA) | 2.97 to 3.31 | 3.92 (ff_hot, −180 nA) | µW | CI, extracted macro |
+| Logic power | one conversion's activity, tt Liberty | | 5.03 | | µW | CI logic_flow and conversion at tt, 0 nA, routed sequencer |
+| Analog plus logic power | 0 nA | | 8.24 | | µW | CI conversion at tt, 0 nA |
+| Reset level VRST − VDDA/2 | worst trial of the second conversion | −55.4 (ss_cold, the VMID sample still filling) | −2.6 to −1.6 | −1.6 | mV | CI conversion, extracted macro |
+| Phase margin, every feedback loop | reset buffer, auto-zero loops | 67.6 | 67.6 | 117.0 | ° | CI stability, extracted stages, schematic copies of the reset buffer's parts |
+| Wake-up settling | reset buffer and comparator after enable | 224 | 463 to 660 | 976 | ns | CI wakeup, extracted macro |
+| Comparator offset after auto-zero | decision bench | −0.27 | −0.27 | −0.20 | mV | CI comp_decision, extracted |
 | Comparator lag | residue rising 1.4 mV a clock | 0.25 | 0.25 / 0.27 (rise / fall) | 0.31 | clock | CI comp_decision, extracted |
-| Comparator input noise | estimate from `.noise`, with kT/C | 339 | 339 | 383 | µV rms | CI model_sine characterisation, schematic stage copies |
+| Comparator input noise | estimate from `.noise`, with kT/C | 336 | 336 | 379 | µV rms | CI comp_noise, extracted stages |
 | Trim step | adjacent codes | 1.05 | 1.06 to 1.09 | 1.12 | % | CI cell_trim, extracted |
 | Trim span | codes 0 and 15 against 8 | −8.64 / +7.43 | −8.54 / +7.54 | −8.43 / +7.63 | % | CI cell_trim, extracted |
 | SNDR, 90 % sine, 3 cycles, 4096 conversions | | 47.9 (ss_cold) | 48.3 | 48.3 | dB | CI model_sine, model |
-| Model code − transistor code | −180, −90, 0, 90, 180 nA, tt, second conversion | 0 | 0 | 0 | LSB | CI model_match, model and extracted |
-| Sequencer setup / hold slack | 4 MHz, ss and ff Liberty, 5 % derate | | 8.97 / 0.16 | | ns | CI logic_flow |
+| Model code − transistor code | −180, −90, 0, 90, 180 nA, tt, second conversion | 0 | 0 | 0 | LSB | CI model_match, model and extracted macro |
+| Threshold shift, 20 mV VDDA step between reset and auto-zero | ±20 mV | −0.24 | ±0.19 | +0.25 | mV | CI integ_supply, extracted integrator and comparator |
+| Net step on INT, release to strobe | drawn integrator alone | −0.12 | −0.11 | +0.00 | mV | CI signoff/stilmon_integ.toml, extracted integrator |
+| Sequencer setup / hold slack | 4 MHz, ss and ff Liberty, 5 % derate | | 8.87 / 0.15 | | ns | CI logic_flow |
 | Sequencer routing and DRC violations | | | 0 | | | CI logic_flow |
 
-At ff_hot the conversion at 0 nA reads 130 and then 129, one to two codes above the ideal, because the comparator's auto-zero level sits 2.85 mV below the reset level there (see the note on the code at 0 nA at ff_hot). The code rows are met at every corner.
+At ff_hot the conversion at 0 nA reads 129, one code above the ideal (see the note on the code at 0 nA at ff_hot). The code rows are met at every corner.
 
 ## Power by block
 
