@@ -35,6 +35,6 @@ The goal of at most half an LSB for 10 mV from 1 kHz to 1 MHz is met to 7 kHz an
 
 ## Comparator with an nfet-input first stage (not merged)
 
-The cure lies in the comparator. One attempt, on a side branch of the repository (commit 38c7f6a), rebuilt the first stage with an nfet input whose source is on VSSA and a pfet load whose gate comes from a pfet diode on the same header, fed from the held bias, so the trip point is referred to VSSA and the stage current does not move with VDDA. A short bisection bench of the comparator alone (auto-zero, then a 10 mV VDDA step 50 ns after AZ falls) found the threshold shift at ±10.0 to ±10.6 mV before and ±0.09 to ±0.10 mV after, at every corner, on the extracted comparator. A conversion at tt and 0 nA with 10 mV at 300 kHz read 128, 128 (129, 130 before), and with 1 MHz still 129, 129, so a second path remains at 1 MHz.
+The cure lies in the comparator. One attempt, on the branch comp-nfet-input (commit 38c7f6a), rebuilt the first stage with an nfet input whose source is on VSSA and a pfet load whose gate comes from a pfet diode on the same header, fed from the held bias, so the trip point is referred to VSSA and the stage current does not move with VDDA. A short bisection bench of the comparator alone (auto-zero, then a 10 mV VDDA step 50 ns after AZ falls) found the threshold shift at ±10.0 to ±10.6 mV before and ±0.09 to ±0.10 mV after, at every corner, on the extracted comparator. A conversion at tt and 0 nA with 10 mV at 300 kHz read 128, 128 (129, 130 before), and with 1 MHz still 129, 129, so a second path remains at 1 MHz.
 
 The attempt was not merged, because on it the stability run at ff_hot gives no figure (the auto-zero loop of the reset buffer reads 40.8 dB at 10 GHz, a solver effect that the schematic stage does not show), the planted header fault is no longer caught by any row, and the comparator's offset moved to +0.74 mV at ss_cold and −0.63 mV at ff_hot, where the decision bench's ±0.5 mV cases fail. The lag, noise, settling and ramp rows were met on it. The ripple goal therefore stays open with the figures above, after this attempt and the VMID sample.
