@@ -136,8 +136,8 @@ module stilmon_seq (
     end
   end
 
-  // The integrator's VMID sample is empty at power-up and settles over the
-  // resets of the first conversion, so that conversion neither loads the code
+  // The integrator's VMID sample is empty at power-up and far from VMID
+  // through the first conversion, so that conversion neither loads the code
   // nor raises VALID.
   always_ff @(posedge code_clock or negedge rst_n) begin
     if (!rst_n) begin

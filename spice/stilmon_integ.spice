@@ -135,8 +135,8 @@ Xarray INT VSSA stilmon_integ_array
 * the level that VRST is driven back to for the auto-zero come from one sample on VSSA. VMID itself
 * follows VDDA/2 and would move the threshold by half of any supply change within the trial.
 * An nfet alone, because a pfet would tie the sample to VDDA through its well.
-XMH VMID RSTD HELD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long against leakage at ff and 85 C, settles 1 pF well inside the reset
+XMH VMID RSTD HELD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long against leakage at ff and 85 C
 XMHD HELD DN HELD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ half the main area, takes its channel charge
-XCH HELD VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, small beside the 1.6 pF on VMID so the sample settles within the first conversion
+XCH HELD VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, so the input units' kick at wake-up moves it little
 
 .ends stilmon_integ
