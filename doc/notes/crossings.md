@@ -43,3 +43,17 @@ The decision bench still prints VBN 5.1 mV off its quiet level 100 ns after the 
 ## First pass
 
 The first pass ran on commit 7882fe6, with the 16 um first stage and the clock's sharp falling edge. Its bias, cell and integrator figures were the same as above to the digits shown. The comparator settled in 376, 333, 505 and 255 ns, with offsets of −0.21, −0.25, −0.09 and −0.35 mV and lags of 0.342, 0.293, 0.368 and 0.275 clock (in the order of the columns above), and one ramp error at ss, 85 C and 1.62 V. Its conversions read 13, 127 and 243 at ff, 85 C and 1.62 V, 13, 127 and 244 at ss, 0 C and 1.98 V, 13 and 244 at ss, 85 C and 1.62 V, and 13 and 127 at ff, 0 C and 1.98 V; the others, and the MIM-low wake-up and the MIM conversions, were stopped before they finished to leave the machine to a CI run. The MIM-high wake-up settled within 675 ns.
+
+## On the extracted macro
+
+One `make crossings` on commit cad888a (08:31 to 08:45 UTC on 2026-12-25, eight runs at a time, nothing else on the machine), with the converter benches on the extracted macro, the blocks extracted and the kit buffers from their layouts. All 36 runs finished and no row of the configuration was missed. The reported code is the second conversion, since the first after reset raises no VALID.
+
+| Corner | −180 nA (ideal 12.8) | 0 nA (128) | +180 nA (243.2) | Analog power at 0 nA |
+|---|---|---|---|---|
+| ff, 85 C, 1.62 V | 13 | 128 | 243 | 2.78 µW |
+| ss, 0 C, 1.98 V | 13 | 128 | 244 | 3.72 µW |
+| ss, 85 C, 1.62 V | 13 | 128 | 244 | 2.83 µW |
+| ff, 0 C, 1.98 V | 13 | 128 | 243 | 3.65 µW |
+| tt, MIM high / MIM low | | 128 / 128 | | 3.20 / 3.22 µW |
+
+Every code is within 0.8 LSB of the ideal, as on the leaves at commit 0e2eaec (within 1 LSB), so no figure moved by more than 0.3 LSB against that run. The comparator made no wrong decision (decision_errors 0 at each crossing), its settling after enable was 204 to 423 ns, the integrator's wake-up 424 to 886 ns (ss, 85 C, 1.62 V the longest), and the whole wake-up bench at the MIM corners 468 to 727 ns, against 1000 ns.
