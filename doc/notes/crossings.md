@@ -46,7 +46,7 @@ The first pass ran on commit 7882fe6, with the 16 um first stage and the clock's
 
 ## On the extracted macro
 
-One `make crossings` on commit cad888a (08:31 to 08:45 UTC on 2026-12-25, eight runs at a time, nothing else on the machine), with the converter benches on the extracted macro, the blocks extracted and the kit buffers from their layouts. All 36 runs finished and no row of the configuration was missed. The reported code is the second conversion, since the first after reset raises no VALID.
+One `make crossings` on commit cad888a (08:31 to 08:45 UTC on 2026-12-25, eight runs at a time, nothing else on the machine), with the converter benches on the extracted macro, the blocks extracted and the kit buffers from their layouts. All 36 runs finished. The reported code is the second conversion, since the first after reset raises no VALID.
 
 | Corner | −180 nA (ideal 12.8) | 0 nA (128) | +180 nA (243.2) | Analog power at 0 nA |
 |---|---|---|---|---|
@@ -56,4 +56,4 @@ One `make crossings` on commit cad888a (08:31 to 08:45 UTC on 2026-12-25, eight 
 | ff, 0 C, 1.98 V | 13 | 128 | 243 | 3.65 µW |
 | tt, MIM high / MIM low | | 128 / 128 | | 3.20 / 3.22 µW |
 
-Every code is within 0.8 LSB of the ideal, as on the leaves at commit 0e2eaec (within 1 LSB), so no figure moved by more than 0.3 LSB against that run. The comparator made no wrong decision (decision_errors 0 at each crossing), its settling after enable was 204 to 423 ns, the integrator's wake-up 424 to 886 ns (ss, 85 C, 1.62 V the longest), and the whole wake-up bench at the MIM corners 468 to 727 ns, against 1000 ns.
+Every code is within 0.8 LSB of the ideal (within 1 LSB on the leaves at commit 0e2eaec). A figure-by-figure comparison with that run, which the plan asks for where a figure moves by more than 0.3 LSB or 5 % of its margin, was not made. The comparator made no wrong decision (decision_errors 0 at each crossing), its settling after enable was 204 to 423 ns, the integrator's wake-up 424 to 886 ns (ss, 85 C, 1.62 V the longest), and the whole wake-up bench at the MIM corners 468 to 727 ns, against 1000 ns.
