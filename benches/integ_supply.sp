@@ -17,21 +17,15 @@ Xbias vdda 0 iref vbp vbpc vbnc vmid vbn stilmon_bias
 * Three trials of the control table: RST and BUF_EN on clocks 0 to 5,
 * BUF_EN and AZ on 256 to 260, CMP_EN on 256 to 262.
 .func at(k) {tstart + k*tclk}
-Vrst rst_source 0 pwl(0 0 {at(0)} 0 {at(0)+1n} {vlogic} {at(6)} {vlogic} {at(6)+1n} 0
-+ {at(263)} 0 {at(263)+1n} {vlogic} {at(269)} {vlogic} {at(269)+1n} 0
-+ {at(526)} 0 {at(526)+1n} {vlogic} {at(532)} {vlogic} {at(532)+1n} 0)
+Vrst rst_source 0 pulse(0 {vlogic} {at(0)} 1n 1n {6*tclk - 1n} {263*tclk})
 Vbuf_en buf_en_source 0 pwl(0 0 {at(0)} 0 {at(0)+1n} {vlogic} {at(6)} {vlogic} {at(6)+1n} 0
 + {at(256)} 0 {at(256)+1n} {vlogic} {at(261)} {vlogic} {at(261)+1n} 0
 + {at(263)} 0 {at(263)+1n} {vlogic} {at(269)} {vlogic} {at(269)+1n} 0
 + {at(519)} 0 {at(519)+1n} {vlogic} {at(524)} {vlogic} {at(524)+1n} 0
 + {at(526)} 0 {at(526)+1n} {vlogic} {at(532)} {vlogic} {at(532)+1n} 0
 + {at(782)} 0 {at(782)+1n} {vlogic} {at(787)} {vlogic} {at(787)+1n} 0)
-Vaz az_source 0 pwl(0 0 {at(256)} 0 {at(256)+1n} {vlogic} {at(261)} {vlogic} {at(261)+1n} 0
-+ {at(519)} 0 {at(519)+1n} {vlogic} {at(524)} {vlogic} {at(524)+1n} 0
-+ {at(782)} 0 {at(782)+1n} {vlogic} {at(787)} {vlogic} {at(787)+1n} 0)
-Vcmp_en cmp_en_source 0 pwl(0 0 {at(256)} 0 {at(256)+1n} {vlogic} {at(263)} {vlogic} {at(263)+1n} 0
-+ {at(519)} 0 {at(519)+1n} {vlogic} {at(526)} {vlogic} {at(526)+1n} 0
-+ {at(782)} 0 {at(782)+1n} {vlogic} {at(789)} {vlogic} {at(789)+1n} 0)
+Vaz az_source 0 pulse(0 {vlogic} {at(256)} 1n 1n {5*tclk - 1n} {263*tclk})
+Vcmp_en cmp_en_source 0 pulse(0 {vlogic} {at(256)} 1n 1n {7*tclk - 1n} {263*tclk})
 Rrst rst_source rst_pin 1k
 Rbuf_en buf_en_source buf_en_pin 1k
 Raz az_source az_pin 1k
