@@ -35,6 +35,9 @@ $(BUILD)/gds/%.gds: layout/%.py layout/devices.py
 # the comparator places the stage and switch cells
 $(filter $(BUILD)/gds/stilmon_comp%,$(LAYOUTS)): layout/comp_shapes.py layout/stilmon_comp_stage.py layout/stilmon_comp_switch.py
 
+# the integrator places the buffer cell, and both draw on the same rows
+$(filter $(BUILD)/gds/stilmon_integ%,$(LAYOUTS)): layout/integ_rows.py layout/stilmon_integ_buffer.py
+
 # the macro places the four blocks as their own scripts drew them
 $(MACRO): $(addprefix $(BUILD)/gds/,stilmon_bias.gds stilmon_cell.gds stilmon_comp.gds stilmon_integ.gds)
 

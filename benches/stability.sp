@@ -2,7 +2,9 @@ Stilmon loop gain of every feedback loop
 * The reset buffer loop is opened at its inverting input in the reset and the
 * auto-zero states. Each comparator stage loop is opened at its input gate in a
 * copy of the front end in the auto-zero state. Every loop is opened with 1 MH
-* in series and injected through 1 F.
+* in series and injected through 1 uF, which is far below the impedance of
+* each opened gate from 10 Hz up. With 1 F the solver lost the auto-zero loop
+* at ff, 0 C and 1.98 V.
 
 .param rston=1 azon=0
 
@@ -23,6 +25,7 @@ Xrst rst_a 0 0 vlog vlog rst sky130_fd_sc_hd__buf_1
 
 * BLOCK WITH THE LOOP OPEN
 * The parts of stilmon_integ are placed one by one so that VRST can be broken from the inverting input.
+* The buffer is its drawn cell, reservoir included.
 * The buffer takes VMID itself, which its held sample equals at DC.
 Xbuffer vdda 0 vbn vmid buf_en rst inm vrst stilmon_integ_buffer
 Xswitch vdda 0 rst int vrst rstd dn stilmon_integ_switch
@@ -30,7 +33,7 @@ Xarray int 0 stilmon_integ_array
 Cw_int int 0 20f
 Cw_vrst vrst 0 10f
 Lbreak vrst inm 1meg
-Cinject inm inject 1
+Cinject inm inject 1u
 Vinject inject 0 dc 0 ac 1
 
 * CLOSED-LOOP COPY
@@ -71,7 +74,7 @@ cpa platea 0 35f
 xc0a hold1a platea sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 cwa hold1a 0 3f
 lbrka hold1a g1a 1meg
-cinja g1a inja 1
+cinja g1a inja 1u
 vinja inja 0 dc 0 ac 1
 xs1a vdda 0 vbn 0 g1a out1a stilmon_comp_stage
 xz1a vdda 0 hold1a out1a on 0 stilmon_comp_switch
@@ -95,7 +98,7 @@ xc1b hold2b out1b sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 cp1b out1b 0 5f
 cw2b hold2b 0 2f
 lbrkb hold2b g2b 1meg
-cinjb g2b injb 1
+cinjb g2b injb 1u
 vinjb injb 0 dc 0 ac 1
 xs2b vdda 0 vbn 0 g2b out2b stilmon_comp_stage_wide
 xz2b vdda 0 hold2b out2b on 0 stilmon_comp_switch
@@ -103,7 +106,7 @@ xs3b vdda 0 vbn vdda out2b out3b stilmon_comp_stage
 
 .control
 set num_threads=1
-* KLU, because Sparse loses precision beside the 1 MH breaks and 1 F injections.
+* KLU, because Sparse loses precision beside the 1 MH breaks.
 * With the integrator's parallel units merged, the first stage loop gain was ragged above 10 kHz.
 option klu
 save v(vrst) v(inm) v(vrst_copy) v(hold1a) v(g1a) v(hold2b) v(g2b)

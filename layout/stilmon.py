@@ -18,11 +18,11 @@ for name, ld in (("m5", (72, 20)), ("via4", (71, 44)), ("m5.label", (72, 5)), ("
 # Its origin, size and pins in its own um. The straps below are drawn from
 # these, so a new integrator GDS needs only this block to change.
 INTEG = (49.925, 0.0)
-INTEG_SIZE = (219.94, 133.04)
+INTEG_SIZE = (219.94, 133.84)
 INTEG_PINS = {
-    "INT": ("m4", 219.94, 39.4), "VRST": ("m2", 219.94, 34.8),
+    "INT": ("m4", 219.94, 40.2), "VRST": ("m2", 219.94, 35.6),
     "BUF_EN": ("m2", 10.0, 0.0), "VMID": ("m2", 11.0, 0.0), "VBN": ("m2", 12.0, 0.0), "RST": ("m2", 139.93, 0.0),
-    "VSSA": ("m1", 0.205, 4.5), "VDDA": ("m1", 0.205, 36.9),
+    "VSSA": ("m1", 0.205, 4.5), "VDDA": ("m1", 0.205, 37.7),
 }
 
 # OTHER BLOCKS
