@@ -15,7 +15,7 @@ commit="$(git rev-parse --short HEAD)$(git diff --quiet HEAD || echo ' with unco
 # One line a run: bench, corner and its parameters ("-" for none, ";" between)
 jobs_crossings() {
   for corner in ff_hot_low ss_cold_high ss_hot_low ff_cold_high; do
-    for bench in bias_dc cell_trim integ_wakeup comp_wakeup comp_decision; do
+    for bench in bias_dc cell_trim integ_wakeup comp_wakeup comp_decision stability; do
       echo "$bench $corner -"
     done
     for iin in -180e-9 0 180e-9; do
@@ -24,6 +24,7 @@ jobs_crossings() {
   done
   for corner in tt_mim_high tt_mim_low; do
     echo "wakeup $corner -"
+    echo "stability $corner -"
     echo "conversion $corner iin=0"
   done
 }

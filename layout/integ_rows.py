@@ -16,10 +16,14 @@ Y_N = 1.0
 # HELD lies lowest between VSSA tracks, so its stubs from the NMOS row cross
 # nothing. VRST and the buffer's inverting input follow, far from the reset
 # drives on top, because the extraction couples tracks two pitches apart.
-# VBN lies between VMID and VSSA, away from the enable lines.
-NETS = ["SHIELD_LO", "HELD", "SHIELD_HI", "VRST", "INM", "VMID", "VBN", "SHIELD_VBN", "OFFD", "EN",
-        "DA", "DB", "SA", "SB", "PB", "TA", "TB", "PA", "QB", "ENB", "NA", "BUF_EN", "OFFDB", "RST",
-        "RSTB", "RSTD", "DN", "DP"]
+# VBN lies between VMID and VSSA, away from the enable lines. The buffer's
+# feed and mirror gates (DA, DB, NA) come next, since most of their pins are
+# in the NMOS row, and PA and QB, whose pins are mostly PMOS, lie high. At
+# wake-up PB must fall while EN, BUF_EN and RST rise and ENB falls, so PB
+# has neither EN nor BUF_EN beside it, and ENB is kept off RST and BUF_EN.
+NETS = ["SHIELD_LO", "HELD", "SHIELD_HI", "VRST", "INM", "VMID", "VBN", "SHIELD_VBN", "DA", "DB",
+        "OFFD", "NA", "EN", "SA", "PB", "SB", "OFFDB", "BUF_EN", "PA", "ENB", "QB", "RST", "RSTB",
+        "RSTD", "DN", "DP"]
 TRACK_Y = {net: 9.8 + 0.8 * i for i, net in enumerate(NETS)}
 SHIELDS = ("SHIELD_LO", "SHIELD_HI", "SHIELD_VBN")
 
@@ -62,6 +66,9 @@ class Floor:
                 if min(y, TRACK_Y[net]) < hi + 0.6 and max(y, TRACK_Y[net]) > lo - 0.6:
                     raise ValueError(f"{net} at {x:.2f} runs into {other[0]} at {other[1]:.2f}")
         self.stubs.append((net, x, y, layer, self))
+
+    def nets(self):
+        return sorted({net for net, _, _, _, floor in self.stubs if floor is self})
 
     def xs(self, net, floors=None):
         return [x for name, x, _, _, floor in self.stubs

@@ -17,12 +17,12 @@ for name, ld in (("m5", (72, 20)), ("via4", (71, 44)), ("m5.label", (72, 5)), ("
 # INTEGRATOR
 # Its origin, size and pins in its own um. The straps below are drawn from
 # these, so a new integrator GDS needs only this block to change.
-INTEG = (49.925, 0.0)
-INTEG_SIZE = (219.94, 133.84)
+INTEG = (49.925, 0.8)  # lifted so that INT meets the comparator's input at 39.4 um
+INTEG_SIZE = (219.94, 132.24)
 INTEG_PINS = {
-    "INT": ("m4", 219.94, 40.2), "VRST": ("m2", 219.94, 35.6),
+    "INT": ("m4", 219.94, 38.6), "VRST": ("m2", 219.94, 34.0),
     "BUF_EN": ("m2", 10.0, 0.0), "VMID": ("m2", 11.0, 0.0), "VBN": ("m2", 12.0, 0.0), "RST": ("m2", 139.93, 0.0),
-    "VSSA": ("m1", 0.205, 4.5), "VDDA": ("m1", 0.205, 37.7),
+    "VSSA": ("m1", 0.205, 4.5), "VDDA": ("m1", 0.205, 36.1),
 }
 
 # OTHER BLOCKS
@@ -195,13 +195,13 @@ SHIELD_X = integ("BUF_EN")[0] - 0.6
 x, _ = integ("RST")
 hline("m4", RST_Y, LEFT, x)
 via(x, RST_Y, "m2", "m4")
-vline("m2", x, RST_Y, 0.3)
+vline("m2", x, RST_Y, integ("RST")[1] + 0.3)
 port("m4", "RST", 0.0, RST_Y, "left")
 
 x, _ = integ("BUF_EN")
 hline("m3", BUF_EN_Y, LEFT, x)
 via(x, BUF_EN_Y, "m2", "m3")
-vline("m2", x, BUF_EN_Y, 0.3)
+vline("m2", x, BUF_EN_Y, integ("BUF_EN")[1] + 0.3)
 port("m3", "BUF_EN", 0.0, BUF_EN_Y, "left")
 
 # VMID from the bias's metal 4 pin, then on metal 2 along the strip
@@ -210,7 +210,7 @@ x, _ = integ("VMID")
 vline("m4", vmid_x, bias(0.0, 39.0)[1], VMID_Y, 0.5)
 via(vmid_x, VMID_Y, "m2", "m4")
 hline("m2", VMID_Y, vmid_x, x)
-vline("m2", x, VMID_Y, 0.3)
+vline("m2", x, VMID_Y, integ("VMID")[1] + 0.3)
 
 # VBN leaves the bias's metal 2 line on metal 2 and turns onto its row
 vbn_riser, _ = bias(98.0, 0.0)
@@ -219,7 +219,7 @@ vline("m2", vbn_riser, bias(0.0, 20.79)[1], VBN_Y)
 via(vbn_riser, VBN_Y, "m2", "m3")
 hline("m3", VBN_Y, x, INT_X - 4.165)
 via(x, VBN_Y, "m2", "m3")
-vline("m2", x, VBN_Y, 0.3)
+vline("m2", x, VBN_Y, integ("VBN")[1] + 0.3)
 
 # VBP from the bias's metal 2 drop to the cell's gate line
 vbp_x, _ = bias(100.0, 0.0)

@@ -156,9 +156,11 @@ for net, x in (("BUF_EN", 10.0), ("VMID", 11.0), ("VBN", 12.0), ("RST", RST_X)):
 f.tracks([net for net in NETS if net not in SHIELDS + ("INM",)], inner)
 f.risers()
 
-# The inverting input joins VRST on the adjacent track, past its last stub.
-x = max(f.xs("INM", inner))
-assert min(f.xs("VRST", inner)) < x < max(f.xs("VRST", inner))
+# The inverting input joins VRST on the adjacent track, at the first VRST stub
+# past the last input gate.
+inm_end = max(f.xs("INM", inner))
+x = min(v for v in f.xs("VRST", inner) if v >= inm_end)
+f.hline("m3", TRACK_Y["INM"], inm_end, x)
 d.box("m3", x - 0.15, TRACK_Y["VRST"], x + 0.15, TRACK_Y["INM"])
 
 # PORTS

@@ -16,8 +16,8 @@ XME8 OFFDB OFFD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 * The VBN mirror is switched at its drain so that VBN sees no source swing.
 XMB1 NBIAS VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ 60 nA at 100 nA/um, enough for VRST alone
 XMB2 PB EN NBIAS VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drain switch
-* BOOST (RST) adds 0.19 uA while INT hangs on VRST, which puts the current where the 32 pF load is.
-XMB7 NBOOST VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38  $ 0.19 uA at 100 nA/um
+* BOOST (RST) adds 0.22 uA while INT hangs on VRST, which puts the current where the 32 pF load is.
+XMB7 NBOOST VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98  $ 0.22 uA at 100 nA/um, INT settles from 0.8 V in under 1 us at ss
 XMB8 NBOOSTE BOOST NBOOST VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drain switches
 XMB9 PB EN NBOOSTE VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch
 XMB3 PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, so PB reaches its level fast
@@ -33,13 +33,13 @@ XMA1 DA VMID SA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 * Parallel units are entered as one device with m, and mult repeats the count because the kit
 * scales its mismatch draw by mult alone.
 XMA20 PA INM SA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=3 m=3  $ three units, 0.8 uA in reset, small to keep the VMID gate charge low
-XMA3 SA DA TA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ shunt, sinks the slewing current
+XMA3 SA DA TA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ shunt, sinks the slewing current; short, so DA carries little gate
 
 * SOURCE SIDE FVF
 * Mirror image of the sink side, with the follower on INM.
 XMA4 DB INM SB VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower, mirror of XMA1
 XMA50 QB VMID SB VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=3 m=3  $ three input units, mirror of XMA20
-XMA6 SB DB TB VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ shunt, mirror of XMA3
+XMA6 SB DB TB VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shunt, mirror of XMA3
 
 * VMID KICK COMPENSATION
 * The input units pull charge out of VMID when SA and SB drop at wake-up. EN rises on the same
@@ -69,9 +69,9 @@ XMK5 QB OFFDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd
 
 * OUTPUT RESERVOIR
 * Sets the loop bandwidth when only the comparator plate is on VRST, and holds VRST at power-down.
-XCR1 OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ 1.6 pF each
-XCR2 OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCR3 OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCR1 OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=29  $ 1.76 pF each, the array's unit
+XCR2 OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=29
+XCR3 OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=29
 
 .ends stilmon_integ_buffer
 
