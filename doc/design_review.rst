@@ -390,3 +390,10 @@ integrator and macro, and four channels) and are not in this table yet.
        ``make ripple``, the note on supply rejection and the row
        ``supply_ripple`` in ``signoff/pending``. The note on the power-up
        state.
+   * - R6-1
+     - On the extracted macro the buffer's auto-zero loop had 56.0° at ff,
+       0 °C, 1.98 V. CI opened schematic copies.
+     - serious
+     - Compact buffer cell of its own, shorter shunts, 5.3 pF reservoir and
+       more boost, 62.9° at worst.
+     - Rows ``stability``, ``stability_supply_temperature``.

@@ -58,18 +58,19 @@ Each trial is 263 clocks. INT is reset to VRST for clocks 0 to 5, the window run
 
 ## Layout
 
-The bias, the cell, the integrator and the comparator are drawn by klayout.db scripts in `layout/` (`make layout` writes `build/gds/CELL.gds`), with the device shapes of `layout/devices.py`. The comparator places its gain stages and auto-zero switches as drawn cells of their own, which the stability and noise benches open. Each block passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in netgen, in `signoff run signoff/stilmon_CELL.toml`. The benches simulate their extracted netlists, and the benches' kit logic buffers come from the kit's layout. The plots below show diffusion, poly and metal 1 to 5, and are made from the GDS by `make images` (`layout/render.py`).
+The bias, the cell, the integrator and the comparator are drawn by klayout.db scripts in `layout/` (`make layout` writes `build/gds/CELL.gds`), with the device shapes of `layout/devices.py`. The comparator places its gain stages and auto-zero switches as drawn cells of their own, which the stability and noise benches open, and the integrator places its reset buffer as a drawn cell, whose loop the stability bench opens. Each block passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in netgen, in `signoff run signoff/stilmon_CELL.toml`. The benches simulate their extracted netlists, and the benches' kit logic buffers come from the kit's layout. The plots below show diffusion, poly and metal 1 to 5, and are made from the GDS by `make images` (`layout/render.py`).
 
 | Block | Area | Layout |
 |---|---|---|
 | stilmon_bias | 5941 µm² | ![stilmon_bias](doc/img/stilmon_bias.png) |
 | stilmon_cell | 8483 µm² | ![stilmon_cell](doc/img/stilmon_cell.png) |
-| stilmon_integ | 29312 µm² | ![stilmon_integ](doc/img/stilmon_integ.png) |
+| stilmon_integ | 29136 µm² | ![stilmon_integ](doc/img/stilmon_integ.png) |
+| stilmon_integ_buffer (inside stilmon_integ, with its reservoir) | 9134 µm² | ![stilmon_integ_buffer](doc/img/stilmon_integ_buffer.png) |
 | stilmon_comp | 6370 µm² | ![stilmon_comp](doc/img/stilmon_comp.png) |
 | stilmon_comp_stage, stilmon_comp_stage_wide, stilmon_comp_switch (inside stilmon_comp) | 172, 271 and 12 µm² | ![stage](doc/img/stilmon_comp_stage.png) ![wide stage](doc/img/stilmon_comp_stage_wide.png) ![switch](doc/img/stilmon_comp_switch.png) |
 | stilmon, the analog macro | 89918 µm² (436.3 × 206.1 µm) | ![stilmon](doc/img/stilmon.png) |
 
-The cell's up and sink mirrors are two common-centroid arrays (ABBA between dummies), and its fifteen trim divider units sit in one row in an interleaved bit order. The bias places its reference and mirror units in one row between dummies, and the comparator keeps each auto-zero switch with its half-size dummies on one diffusion. The integrator puts its 30 pF on one VSSA plate above a channel of metal 3 tracks, with INT kept out of the channel and the VMID sample between two VSSA tracks. The macro (`layout/stilmon.py`) places the four blocks at fixed origins, straps their nets with VSSA shields beside INT and the bias lines, draws VDDA and VSSA rings on metal 5 and labels every port at its edge, and `make lef` writes its LEF abstract with Magic (`layout/stilmon_lef.tcl`). `signoff run signoff/stilmon_macro.toml` checks its DRC, LVS, extraction and LEF, and the converter benches (conversion, model_match) simulate its extraction, straps included. The notes on each layout give the floorplan and the checks.
+The cell's up and sink mirrors are two common-centroid arrays (ABBA between dummies), and its fifteen trim divider units sit in one row in an interleaved bit order. The bias places its reference and mirror units in one row between dummies, and the comparator keeps each auto-zero switch with its half-size dummies on one diffusion. The integrator puts its 30 pF on one VSSA plate above a channel of metal 3 tracks, with INT kept out of the channel and the VMID sample between two VSSA tracks. Its reset buffer keeps each feed device over its follower and joins the mirror gates on metal 1, so that the nodes that set the buffer's second poles stay a few µm long. The macro (`layout/stilmon.py`) places the four blocks at fixed origins, straps their nets with VSSA shields beside INT and the bias lines, draws VDDA and VSSA rings on metal 5 and labels every port at its edge, and `make lef` writes its LEF abstract with Magic (`layout/stilmon_lef.tcl`). `signoff run signoff/stilmon_macro.toml` checks its DRC, LVS, extraction and LEF, and the converter benches (conversion, model_match) simulate its extraction, straps included. The notes on each layout give the floorplan and the checks.
 
 ## Results
 
@@ -108,7 +109,7 @@ Known weaknesses are kept in the design notes and in the datasheet's limitations
 
 The project needs the `signoff` command, installed on the build machines, to judge what it builds. `signoff run signoff/stilmon.toml` runs every bench at the corners of `signoff/stilmon.limits.toml` (tt; ss, 1.62 V, 0 °C; ff, 1.98 V, 85 °C) and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows or parts are still open the verdict is SIGNOFF OPEN, and `signoff/pending` lists each of them with its reason.
 
-`signoff/stilmon.limits.toml` is a copy of the locked limits and must stay equal to them. `signoff/stilmon.toml` adds the benches, the block list with the layouts of the drawn blocks, the project's own rows (trim step and span, trimmed offset, window charge, comparator lag, ramp decisions and noise, the model's code error over mismatch, the threshold shift from a supply step) and five planted faults: three in the sequencer caught by the logic bench, one in the integrator's reservoir (netlist and layout) caught by the stability row, and one in the comparator's stage (netlist and stage layouts) that raises the noise the model takes for its decisions, caught by the comparator noise row. `signoff/stilmon_bias.toml`, `signoff/stilmon_cell.toml`, `signoff/stilmon_integ.toml` and `signoff/stilmon_comp.toml` check each drawn block on its own, and `signoff/stilmon_macro.toml` the macro with its LEF and a wake-up row on its extraction: DRC, LVS, extraction and one row from its block bench at the three corners (the integrator's is the net step on INT from the release to the strobe). The cell's configuration also holds the planted layout fault.
+`signoff/stilmon.limits.toml` is a copy of the locked limits and must stay equal to them. `signoff/stilmon.toml` adds the benches, the block list with the layouts of the drawn blocks, the project's own rows (trim step and span, trimmed offset, window charge, comparator lag, ramp decisions and noise, the model's code error over mismatch, the threshold shift from a supply step, and every loop's phase margin at each corner with the supply and the temperature at both ends of their ranges) and five planted faults: three in the sequencer caught by the logic bench, one in the integrator's reservoir (netlist and layout) caught by the stability row, and one in the comparator's stage (netlist and stage layouts) that raises the noise the model takes for its decisions, caught by the comparator noise row. `signoff/stilmon_bias.toml`, `signoff/stilmon_cell.toml`, `signoff/stilmon_integ.toml` and `signoff/stilmon_comp.toml` check each drawn block on its own (the integrator's also its reset buffer cell), and `signoff/stilmon_macro.toml` the macro with its LEF and a wake-up row on its extraction: DRC, LVS, extraction and one row from its block bench at the three corners (the integrator's is the net step on INT from the release to the strobe). The cell's configuration also holds the planted layout fault.
 
 ## Building and testing
 

@@ -2,12 +2,12 @@
 
 ## Design
 
-stilmon_integ holds the 30 pF integration capacitor, the reset switch between INT and VRST, and the power-gated buffer that copies VMID to VRST. It is split into three subcircuits so that a testbench can open the buffer loop with the real load around it.
+stilmon_integ holds the 30 pF integration capacitor, the reset switch between INT and VRST, and the power-gated buffer that copies VMID to VRST. It is split into three subcircuits so that a testbench can open the buffer loop with the real load around it, and the buffer is also a drawn cell of its own, so that the loop can be opened on its extraction (the note on the integrator layout).
 
 | Subcircuit | Ports | Contents |
 |---|---|---|
 | stilmon_integ | VDDA VSSA VBN VMID RST BUF_EN INT VRST | the three parts below, VRST tied to the inverting input, and the VMID sample (switch, dummy and 1 pF on HELD) that the buffer follows |
-| stilmon_integ_buffer | VDDA VSSA VBN VMID BUF_EN BOOST INM OUT | enable logic, bias, class-AB transconductor, 4.8 pF reservoir on OUT |
+| stilmon_integ_buffer | VDDA VSSA VBN VMID BUF_EN BOOST INM OUT | enable logic, bias, class-AB transconductor, 5.3 pF reservoir on OUT |
 | stilmon_integ_switch | VDDA VSSA RST INT VRST RSTD DN | transmission gate (NMOS 128 um, PMOS 128 um), charge dummies, drivers, whose NMOS drive RSTD and dummy drive DN also gate the VMID sample |
 | stilmon_integ_array | INT VSSA | 17 MIM units of 30 x 29 um, 29.9 pF at tt |
 
@@ -22,7 +22,7 @@ The output must be class AB. Slewing 32 pF by 0.5 V in a few hundred ns takes te
 
 At balance both output devices carry the same current, and in weak inversion the balance point does not depend on the current level. The small-signal transconductance is 2 I_out/(n U_T), which gives a closed-loop output resistance of about 2.7 kOhm at typical. The FVF shunt devices sink whatever the input units draw, so the output current during a step is limited only by headroom and reaches several tens of uA.
 
-RST doubles as BOOST. While INT hangs on VRST the VBN mirror draws 250 nA from the PMOS feed diode, and with RST low only 60 nA. The buffer then draws 11.9 uA in reset and 3.0 uA while it drives only the comparator plate (tt), which keeps the average under budget and also keeps the auto-zero loop slow enough for the reservoir to compensate it.
+RST doubles as BOOST. While INT hangs on VRST the VBN mirror draws 280 nA from the PMOS feed diode, and with RST low only 60 nA. The buffer then draws 11.9 uA in reset and 3.0 uA while it drives only the comparator plate (tt), which keeps the average under budget and also keeps the auto-zero loop slow enough for the reservoir to compensate it.
 
 ### Power gating
 

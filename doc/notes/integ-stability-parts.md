@@ -4,4 +4,4 @@
 - Cause: the drawn block is extracted flat, so the buffer, switch and array subcircuits that the bench places one by one exist only in the schematic.
 - Fix: stilmon_integ_buffer, stilmon_integ_switch and stilmon_integ_array are listed as cells with the integrator netlist as their schematic, as the comparator's stage and switch are (commit 2fb7fc3).
 
-The bench therefore opens the loop on the schematic buffer, and only its operating-point copy is the drawn block (0.04, 0.54 and 0.004 mV from the closed loop at tt, ss_cold and ff_hot). The phase margins are the schematic's. The row would see the extracted loop only with the buffer drawn as a cell of its own.
+The buffer has since become a drawn cell of its own, and the bench opens its extraction (the note on the buffer's wiring). The switch and the array are still schematic copies.

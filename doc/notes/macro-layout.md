@@ -6,14 +6,14 @@ The analog macro stilmon is placed by `layout/stilmon.py` (`make layout`, after 
 
 | Block | Origin in the macro (um) | Placed | Size (um) |
 |---|---|---|---|
-| stilmon_integ | (49.925, 0) | as drawn | 220.1 x 133.2 |
+| stilmon_integ | (49.925, 0.8) | as drawn | 220.1 x 132.4 |
 | stilmon_comp | (280.935, 60.25) | mirrored about the x axis | 89.5 x 71.2 |
 | stilmon_cell | (136.0, -22.895) | as drawn | 282.3 x 30.1 |
 | stilmon_bias | (0, -54.93) | as drawn | 131.9 x 45.1 |
 
 The integrator takes the upper left, with its INT and VRST pins on its right edge. The comparator sits right of it across a gap of 10 um, mirrored so that its IN meets INT at the integrator's height, REF and VBN lie below IN and EN and AZ above it. The bias and the cell form a row under both, and the cell is placed so that its OUT lies right under the gap, where INT rises. A strip of 10 um between that row and the integrator carries the bias lines and the integrator's controls, and a second strip under the cell carries VBNC and VBPC to the cell's decoupling plates.
 
-The integrator's origin, size and pins are the constants INTEG, INTEG_SIZE and INTEG_PINS at the top of the script. The comparator's height and the INT and VRST straps follow from them, and the script stops if a pin label of the integrator's GDS is more than 0.6 um from its entry, so a new integrator GDS needs only those lines to change.
+The integrator's origin, size and pins are the constants INTEG, INTEG_SIZE and INTEG_PINS at the top of the script. The comparator's height and the INT and VRST straps follow from them, and the script stops if a pin label of the integrator's GDS is more than 0.6 um from its entry, so a new integrator GDS needs only those lines to change. The integrator sits 0.8 um up, so that its INT pin lies at 39.4 um, where the comparator's input has room above the strip's metal 3.
 
 ## Straps
 

@@ -13,4 +13,4 @@
 | Stage 1 | 99.5 | 117.0 | 96.1 |
 | Stage 2 | 104.7 | 110.7 | 107.6 |
 
-The opened buffer, switch and array are schematic copies, because the drawn integrator holds them flat, so the row reads "met on the schematic".
+In that run the opened buffer, switch and array were schematic copies. The buffer is now its drawn cell (the note on the buffer's wiring), and the switch and the array are still schematic copies, so signoff still reads the row as "met on the schematic".
