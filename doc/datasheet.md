@@ -8,7 +8,7 @@ The IP is an analog core (bias, current cell, integrator with reset buffer, auto
 
 Every figure names the run that made it and what was simulated:
 
-- **extracted** means the bias, the cell and the comparator from their drawn layouts (Magic extraction with parasitic capacitance), with the integrator, the top-level wiring (estimated wire loads), the comparator's stage copies in the stability and noise benches and the benches' kit buffers from their schematics. The integrator and the top level are not drawn yet. Signoff's own tables call these rows "met on the schematic", because the configuration still holds schematic cells.
+- **extracted** means netlists extracted by Magic, with parasitic capacitance, from the drawn layouts. The converter benches simulate the extracted macro with its straps, the block benches their extracted blocks, and the benches' kit buffers come from the kit's layout. The stability row alone still runs schematic copies, of the reset switch and the integration array beside the extracted reset buffer whose loop it opens.
 - **schematic** means a block bench on schematic copies, where named.
 - **model** means the real-number model in Icarus, with its figures measured at the same corner by the block benches on the extracted netlists.
 
