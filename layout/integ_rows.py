@@ -1,9 +1,3 @@
-"""Rows, channel and capacitor slots shared by the integrator and its reset buffer.
-
-Both cells are drawn in one frame: an NMOS row at the bottom, a channel of
-metal 3 tracks, a PMOS row, and MIM slots on a metal 3 VSSA plate above.
-"""
-
 from devices import mim, mos, tap_ring, via_stack
 
 TRACK = 0.3
@@ -11,6 +5,8 @@ GAP = 3.0      # diffusion to diffusion along a row
 EXIT = 0.6     # column exits beside the diffusion
 
 # FLOORPLAN
+# The integrator and its reset buffer are drawn in one frame: an NMOS row, a
+# channel of metal 3 tracks, a PMOS row, and MIM slots on a VSSA plate above.
 N_TOP = 9.0
 Y_N = 1.0
 # HELD lies lowest between VSSA tracks, so its stubs from the NMOS row cross
@@ -20,7 +16,7 @@ Y_N = 1.0
 # feed and mirror gates (DA, DB, NA) come next, since most of their pins are
 # in the NMOS row, and PA and QB, whose pins are mostly PMOS, lie high. At
 # wake-up PB must fall while EN, BUF_EN and RST rise and ENB falls, so PB
-# has neither EN nor BUF_EN beside it, and ENB is kept off RST and BUF_EN.
+# has neither EN nor BUF_EN beside it, and ENB neither RST nor BUF_EN.
 NETS = ["SHIELD_LO", "HELD", "SHIELD_HI", "VRST", "INM", "VMID", "VBN", "SHIELD_VBN", "DA", "DB",
         "OFFD", "NA", "EN", "SA", "PB", "SB", "OFFDB", "BUF_EN", "PA", "ENB", "QB", "RST", "RSTB",
         "RSTD", "DN", "DP"]

@@ -3,8 +3,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devices import new_layout, via_stack
-from integ_rows import (EXIT, GAP, N_TOP, P_TOP, RING, RING_GAP, SHEET_Y, TRACK_Y, Y_N, Y_P, Floor, Row,
-                        simple, slot, stacked)
+from integ_rows import (EXIT, GAP, RING, RING_GAP, SHEET_Y, TRACK_Y, Y_N, Y_P, Floor, Row, simple, slot,
+                        stacked)
 
 XMB1_W = 0.6   # bias, VRST alone
 XMB7_W = 2.2   # boost while RST is high
@@ -158,7 +158,7 @@ def draw(d, stubs):
     xmb3.gate("PB")
 
     # PMOS mirrors
-    # Each clamp drain, diode and mirror gate join on metal 1 below the
+    # The clamp drains, the diodes and the mirror gates join on metal 1 below the
     # diffusion, and PA and QB each leave on one stub.
     xmk4 = p.place("p", 0.5, 0.5)
     xmc10 = p.place("p", 2.0, 0.5, nf=2, gap=1.47)

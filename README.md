@@ -101,7 +101,7 @@ That run took 1521 s on an otherwise idle 8-core machine, 1382 s of it in the ro
 
 At ff_hot the code at 0 nA reads 129 (ideal 128). Three recorded attempts, the VMID sample, a larger auto-zero bias and the drawn integrator, did not bring it to 128 (see the note on the code at 0 nA at ff_hot). VDDA ripple of 10 mV peak from 30 kHz up still moves the code by up to 2 LSB, because the comparator's first stage follows VDDA between auto-zero and strobe. That stands in `signoff/pending` with the note on supply rejection.
 
-Outside CI, on the tree of commit 0e2eaec and before the cell's cure, the conversions at the four corner crossings read within 1 LSB of the ideal and the comparator made no wrong decision there (see the note on the corner crossings), and the converter clipped to 255 and 0 at ±250 nA at tt and ff_hot and read +90 nA as 186 (ideal 185.6) right after either, as after a conversion at +90 nA (see the note on overrange). The crossings were run again on the extracted macro at commit cad888a, where every code read within 0.8 LSB of the ideal (the note on the corner crossings). The overrange runs were not repeated.
+Outside CI, `make crossings` on commit cc9a93a ran each block's shortest bench, the stability bench and the conversions on the extracted macro at the four corner crossings and at tt with the MIM high and low. Every code read within 1.2 LSB of the ideal, the comparator made no wrong decision, and the reset buffer's auto-zero loop kept 62.9° or more (see the note on the corner crossings). On the tree of commit 0e2eaec, before the cell's cure, the converter clipped to 255 and 0 at ±250 nA at tt and ff_hot and read +90 nA as 186 (ideal 185.6) right after either, as after a conversion at +90 nA (see the note on overrange). The overrange runs were not repeated.
 
 Known weaknesses are kept in the design notes and in the datasheet's limitations: the code at 0 nA at ff_hot, the comparator's supply rejection above 30 kHz, the fill time of the VMID sample at ss_cold, the cell's current one clock after a swap, the 5 to 7 µs recovery of the cell's currents after OUT has sat at a rail, and the bias with no start-up aid.
 

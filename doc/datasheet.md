@@ -232,7 +232,7 @@ The INL is within ±0.35 LSB at every corner. The long spectrum reads about 3.5 
 - Three parasitic couplings from nodes that swing at every swap into the mirror drains stay above the plan's 0.1 fF: 0.142 fF from the sink dump node to an, and 0.172 fF from each dump cascode source inside its switch pair. The window charge on the extracted cell includes them.
 - An input that moves faster than about 1.5 µA/s is read with errors, because the converter has no sample-and-hold (see Input rate).
 - After INT has sat at a rail the cell takes 5 to 7 µs to recover its currents to 0.1 %. Only the first trials of an overrange conversion drive INT that far, and a +90 nA conversion right after ±250 nA read 186 (ideal 185.6) at tt and ff_hot (`make overrange` on commit 0e2eaec, before the cell's cure, and not run again).
-- The bias has no start-up aid. It starts from the reference current alone, within 9.5 to 16.4 µs at the four corner crossings (`make crossings` on commit 0e2eaec, not run again).
+- The bias has no start-up aid. It starts from the reference current alone, within 9.5 to 16.4 µs at the four corner crossings (`make crossings` on commit cc9a93a).
 - The comparator noise is an estimate from `.noise` of the open-loop chain with the sampled kT/C added, because ngspice has no periodic noise analysis.
 - RST_N is asynchronous and has no synchroniser. A release close to a clock edge can shorten the first trial's reset from six clocks to five, which still settles INT (the reset buffer's wake-up is at most 933 ns).
 - The code error over mismatch is stated from the model with each sample's currents and every other figure ideal. The transistor rows run the nominal devices.

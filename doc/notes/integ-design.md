@@ -22,7 +22,7 @@ The output must be class AB. Slewing 32 pF by 0.5 V in a few hundred ns takes te
 
 At balance both output devices carry the same current, and in weak inversion the balance point does not depend on the current level. The small-signal transconductance is 2 I_out/(n U_T), which gives a closed-loop output resistance of about 2.7 kOhm at typical. The FVF shunt devices sink whatever the input units draw, so the output current during a step is limited only by headroom and reaches several tens of uA.
 
-RST doubles as BOOST. While INT hangs on VRST the VBN mirror draws 280 nA from the PMOS feed diode, and with RST low only 60 nA. The buffer then draws 11.9 uA in reset and 3.0 uA while it drives only the comparator plate (tt), which keeps the average under budget and also keeps the auto-zero loop slow enough for the reservoir to compensate it.
+RST doubles as BOOST. While INT hangs on VRST the VBN mirror draws 280 nA from the PMOS feed diode, and with RST low only 60 nA. The buffer then draws 13.1 uA in reset and 3.0 uA while it drives only the comparator plate (tt), which keeps the average under budget and also keeps the auto-zero loop slow enough for the reservoir to compensate it.
 
 ### Power gating
 
@@ -38,41 +38,41 @@ The PMOS is as wide as the NMOS so that the junction leakage of the two nearly c
 
 ## Results
 
-Figures from `signoff sim signoff/stilmon.toml BENCH --corner C` on the schematic, with stilmon_bias supplying VBN and VMID (IREF 200 nA with 100 GOhm), INT loaded by the sensor model (2 pF, 100 MOhm to VDD/2, 200 nA) and the comparator plate modelled as 0.5 pF of MIM behind its switch.
+Figures from `signoff sim signoff/stilmon.toml BENCH --corner C --schematic` on commit cc9a93a, with stilmon_bias supplying VBN and VMID (IREF 200 nA with 100 GOhm), INT loaded by the sensor model (2 pF, 100 MOhm to VDD/2, 200 nA) and the comparator plate modelled as 0.5 pF of MIM behind its switch. The figures of the drawn block are in the note on the integrator layout.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| INT settling, +0.5 V step (ns) | 588 | 914 | 455 | 1000 |
-| INT settling, -0.5 V step (ns) | 566 | 740 | 585 | 1000 |
-| INT settling, +0.8 V step (ns) | 603 | 940 | 471 | 1000 |
-| INT settling, -0.8 V step (ns) | 594 | 825 | 595 | 1000 |
-| VRST settling, RST low, 50 mV start (ns) | 340 | 477 | 206 | 1000 |
-| Phase margin, reset (deg) | 87.4 | 92.9 | 86.2 | 60 |
-| Phase margin, auto-zero (deg) | 66.1 | 71.1 | 72.1 | 60 |
-| Crossover, reset / auto-zero (MHz) | 1.52 / 2.78 | 1.31 / 2.14 | 1.71 / 3.03 | |
-| VRST - VDDA/2 (mV) | -2.9 | -2.1 | -4.2 | 20 typ, 30 corners |
-| Output resistance at INT (kOhm) | 2.76 | 3.23 | 2.71 | 5 |
-| Current in reset / auto-zero (uA) | 11.9 / 3.0 | 10.7 / 2.3 | 13.7 / 5.0 | |
-| Average current, one trial (nA) | 370 | 310 | 484 | 400 |
-| Current with BUF_EN low (nA) | 0.11 | 0.07 | 0.48 | |
-| VRST move 2 ns after BUF_EN falls (mV) | -0.005 | -0.005 | 0.004 | |
-| INT step at RST release (mV) | -0.13 | -0.19 | -0.01 | |
-| VRST drift with BUF_EN low, clocks 7 to 256 (mV) | -0.06 | -0.03 | -1.44 | |
+| INT settling, +0.5 V step (ns) | 562 | 841 | 458 | 1000 |
+| INT settling, -0.5 V step (ns) | 533 | 720 | 510 | 1000 |
+| INT settling, +0.8 V step (ns) | 579 | 866 | 472 | 1000 |
+| INT settling, -0.8 V step (ns) | 559 | 801 | 524 | 1000 |
+| VRST settling, RST low, 50 mV start (ns) | 292 | 372 | 206 | 1000 |
+| Phase margin, reset (deg) | 88.4 | 94.1 | 87.3 | 60 |
+| Phase margin, auto-zero (deg) | 72.4 | 76.6 | 74.1 | 60 |
+| Crossover, reset / auto-zero (MHz) | 1.65 / 2.58 | 1.44 / 1.97 | 1.84 / 2.93 | |
+| VRST - VDDA/2 (mV) | -2.9 | -2.6 | -4.1 | 20 typ, 30 corners |
+| Output resistance at INT (kOhm) | 2.52 | 2.94 | 2.50 | 5 |
+| Current in reset / auto-zero (uA) | 13.1 / 3.0 | 12.1 / 2.3 | 14.8 / 4.6 | |
+| Average current, one trial (nA) | 375 | 341 | 509 | 400 |
+| Current with BUF_EN low (nA) | 0.08 | 0.08 | 0.45 | |
+| VRST move 2 ns after BUF_EN falls (mV) | -0.012 | -0.013 | 0.011 | |
+| INT step at RST release (mV) | -0.20 | -0.18 | -0.05 | |
+| VRST drift with BUF_EN low, clocks 7 to 256 (mV) | -0.06 | -0.02 | -1.32 | |
 | INT drift, 64 us hold, switch open (mV) | 0.005 | 0.005 | 0.058 | 0.3 |
-| VBN kick at wake-up / recovery to 1 mV (mV / ns) | 13 / 47 | 11 / 43 | 16 / 55 | 100 ns |
+| VBN kick at wake-up / recovery to 1 mV (mV / ns) | 13 / 47 | 11 / 44 | 16 / 55 | 100 ns |
 
-The average current at ff_hot misses the 400 nA budget by 21%, and at ff, 0 C, 1.98 V by 2.5%. Short-channel effects at ff raise the FVF ratio and both output mirror ratios, so the buffer draws 15% more in reset and, with the VMID recovery still under way, 65% more in auto-zero. Longer input and mirror devices would cut this at the cost of phase margin and VMID charge.
+The average current at ff_hot misses the 400 nA budget by 27%, and at ff, 0 C, 1.98 V by 10%. Short-channel effects at ff raise the FVF ratio and both output mirror ratios, so the buffer draws 13% more in reset than at tt and, with the VMID recovery still under way, 52% more in auto-zero. Longer input and mirror devices would cut this at the cost of phase margin and VMID charge. The budget is the plan's; the analog power row at tt holds.
 
-The crossings of the specification's ranges were run once with `--at` on the same benches.
+The crossings of the specification's ranges were run with `--at` on the same benches and commit.
 
 | Crossing | Worst INT settling (ns) | VRST settling (ns) | Phase margin, worst (deg) | VRST - VDDA/2 (mV) | Output resistance (kOhm) | Average current (nA) | INT drift (mV) |
 |---|---|---|---|---|---|---|---|
-| ff, 85 C, 1.62 V | 666 | 345 | 64.5 | -2.8 | 3.27 | 367 | 0.062 |
-| ss, 0 C, 1.98 V | 581 | 218 | 67.7 | -3.1 | 2.41 | 384 | 0.006 |
-| ss, 85 C, 1.62 V | 876 | 327 | 70.6 | -2.3 | 3.37 | 368 | 0.045 |
-| ff, 0 C, 1.98 V | 429 | 276 | 61.6 | -3.7 | 2.35 | 410 | 0.006 |
+| ff, 85 C, 1.62 V | 622 | 285 | 71.2 | -2.8 | 3.01 | 396 | 0.062 |
+| ss, 0 C, 1.98 V | 554 | 277 | 73.6 | -3.1 | 2.20 | 381 | 0.006 |
+| ss, 85 C, 1.62 V | 836 | 299 | 76.0 | -2.2 | 3.06 | 413 | 0.045 |
+| ff, 0 C, 1.98 V | 425 | 279 | 68.9 | -3.6 | 2.17 | 441 | 0.006 |
 
-The tt runs with the MIM at its high and low corners were not made, because the benches take the capacitor corner from the process corner.
+The benches take the capacitor corner from the process corner, so the MIM corners at tt are run on the drawn block only (the note on the corner crossings).
 
 A 20-sample mismatch run at tt (ngspice directly, MC_MM_SWITCH=1, seeds 1 to 20, stand-in VBN and VMID) gave VRST - VDDA/2 of -5.5 mV mean and 8.9 mV sigma, from -19.9 to +10.4 mV. The single-unit mirror diodes and the 1 x 1 um PMOS feeds dominate. Through the sensor's 100 MOhm, 30 mV is 0.3 nA, 0.2 LSB.
 
@@ -80,5 +80,5 @@ A 20-sample mismatch run at tt (ngspice directly, MC_MM_SWITCH=1, seeds 1 to 20,
 
 - Average current at ff_hot and at ff, 0 C, 1.98 V, as above.
 - VRST offset with mismatch can exceed 20 mV at three sigma.
-- The settling at ss_cold keeps only 6% margin, and it depends on the VMID source: with the bench stand-in (1 MOhm, 5 fF) the VMID kick recovers in tens of ns, while the stilmon_bias stack recovers in about 1 us. A change of the VMID decoupling or stack current moves these figures.
-- The comparator plate was modelled as 0.5 pF. The reservoir compensates the auto-zero loop, so a smaller plate lowers the margin. At ff, 0 C and 1.98 V the auto-zero margin is 61.6 degrees with 0.5 pF, 60.6 with 0.3 pF, 64.1 with 1 pF and 59.1 with no plate at all.
+- The settling at ss_cold depends on the VMID source: with the bench stand-in (1 MOhm, 5 fF) the VMID kick recovers in tens of ns, while the stilmon_bias stack recovers in about 1 us. A change of the VMID decoupling or stack current moves these figures.
+- The comparator plate is modelled as 0.5 pF. The reservoir compensates the auto-zero loop, so a smaller plate lowers the margin.
