@@ -158,8 +158,8 @@ def draw(d, stubs):
     xmb3.gate("PB")
 
     # PMOS mirrors
-    # The clamp drains, the diodes and the mirror gates join on metal 1 below the
-    # diffusion, and PA and QB each leave on one stub.
+    # The clamp drains, the diodes and the mirror gates join on metal 1 below
+    # the diffusion, and PA and QB each leave on one stub.
     xmk4 = p.place("p", 0.5, 0.5)
     xmc10 = p.place("p", 2.0, 0.5, nf=2, gap=1.47)
     xmc2 = p.place("p", 2.0, 0.5)

@@ -227,7 +227,7 @@ The INL is within ±0.35 LSB at every corner. The long spectrum reads about 3.5 
 
 - At ff_hot the code at 0 nA reads 129 (ideal 128). The reset buffer's offset differs between its reset and auto-zero states there (VRST at the end of the auto-zero sits 1.9 mV below its reset level on the drawn integrator), and INT's residues sit about 1.1 mV above their ideal values for reasons not yet traced (see the note on the code at 0 nA at ff_hot).
 - The reset buffer's VMID sample fills from the 9 nA VMID stack after power-up. At ss_cold VRST sits 62 mV below VDDA/2 in the first valid conversion and 23 mV below after 1.1 ms, which the sensor's 100 MΩ turns into up to 0.4 LSB of input error (see the note on the power-up state).
-- VDDA ripple from 30 kHz up moves the code by up to 2 LSB for 10 mV peak (300 kHz, tt), because the comparator's first stage follows VDDA between its auto-zero and the strobe. Ripple at 7 kHz and below does not move it (see Supply rejection).
+- VDDA ripple from 30 kHz up moves the code by up to 2 LSB for 10 mV peak (1 MHz, ss_cold, in the ripple runs on commit cc9a93a), because the comparator's first stage follows VDDA between its auto-zero and the strobe. Ripple at 7 kHz and below does not move it (see Supply rejection).
 - The up and sink currents one clock after a swap are 0.27 to 0.43 % below their static values, against the plan's 0.1 %, because the idle output cascode keeps drawing from OUT while its source drifts. The window bench includes this charge.
 - Three parasitic couplings from nodes that swing at every swap into the mirror drains stay above the plan's 0.1 fF: 0.142 fF from the sink dump node to an, and 0.172 fF from each dump cascode source inside its switch pair. The window charge on the extracted cell includes them.
 - An input that moves faster than about 1.5 µA/s is read with errors, because the converter has no sample-and-hold (see Input rate).

@@ -33,6 +33,18 @@ Each cell gives the two reported codes of a run with 10 mV peak. With 20 mV peak
 
 The goal of at most half an LSB for 10 mV from 1 kHz to 1 MHz is met to 7 kHz and missed from 30 kHz up, by up to 2 LSB at 300 kHz. These moves are not the VMID path. The comparator's first stage is a current-limited inverter whose PMOS input is referred to VDDA, so its trip point follows VDDA. The auto-zero stores the trip point at the end of clock 260, and the strobe follows one to two clocks later. A hand-run deck of the extracted comparator alone at tt (plate and input at mid-rail, auto-zero as in the control table, VDDA stepped by 10 mV 50 ns after AZ falls) moved the first stage's output as much as an input change of about −11 mV would, so the comparator's threshold moves about one for one with VDDA between auto-zero and strobe. With 10 mV peak of ripple, VDDA changes within those 250 to 500 ns by about 1 mV at 30 kHz (0.3 LSB), 7 mV at 300 kHz and up to 15 mV at 1 MHz.
 
+### On the drawn reset buffer
+
+The worst cases above were run again on commit cc9a93a, whose reset buffer is drawn compact with shorter shunts, a larger reservoir and more boost, with the whole converter on the extracted macro: six ripple runs (16:51 to 17:59 UTC, three at a time, beside five runs of `make crossings`), then the three inputs without ripple (17:57 to 18:38 UTC, nothing else on the machine). Each ran as `signoff sim benches/outside_ci.toml conversion --at conversions=3` with the ripple as `--at` parameters.
+
+| Corner | Input (ideal code) | No ripple | 300 kHz | 1 MHz |
+|---|---|---|---|---|
+| tt | 0 nA (128) | 128, 128 | 129, 127 | 129, 129 |
+| tt | +90.625 nA (186) | 186, 186 | 187, 186 | 185, 185 |
+| ss_cold | +90.625 nA (186) | 186, 186 | 187, 187 | 188, 188 |
+
+The largest move is still 2 LSB, now at ss_cold and 1 MHz, and at tt and 300 kHz it is 1 LSB. The 1 kHz to 100 kHz runs were not repeated.
+
 ## Comparator with an nfet-input first stage (not merged)
 
 The cure lies in the comparator. One attempt, on the branch comp-nfet-input (commit 38c7f6a), rebuilt the first stage with an nfet input whose source is on VSSA and a pfet load whose gate comes from a pfet diode on the same header, fed from the held bias, so the trip point is referred to VSSA and the stage current does not move with VDDA. A short bisection bench of the comparator alone (auto-zero, then a 10 mV VDDA step 50 ns after AZ falls) found the threshold shift at ±10.0 to ±10.6 mV before and ±0.09 to ±0.10 mV after, at every corner, on the extracted comparator. A conversion at tt and 0 nA with 10 mV at 300 kHz read 128, 128 (129, 130 before), and with 1 MHz still 129, 129, so a second path remains at 1 MHz.
